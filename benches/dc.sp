@@ -1,0 +1,28 @@
+Gruldo output voltage
+
+.include $ROOT/spice/gruldo.spice
+.include $ROOT/benches/fixture.spice
+.param iload=5m
+
+Vin vin 0 {vdd}
+Vtck tck_source 0 0
+Vtdi tdi_source 0 0
+Iload vout 0 {iload}
+
+* Start with the bias running and the controller held in reset by the power-on delay, which runs longer than 3 us
+.ic v(xdut.xcore.xbias.pordly)=0
+
+.control
+set num_threads=1
+save vout
+tran 10n 3u
+meas tran vout_late avg v(vout) from=2.5u to=3u
+meas tran vout_early avg v(vout) from=2u to=2.5u
+let drift = abs(vout_late - vout_early)
+if drift < 0.5m
+  echo "vout = $&vout_late"
+else
+  echo "dc: vout moved $&drift V in the last 0.5 us, not settled"
+end
+.endc
+.end

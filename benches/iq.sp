@@ -1,0 +1,23 @@
+Gruldo quiescent current
+
+.include $ROOT/spice/gruldo.spice
+.include $ROOT/benches/fixture.spice
+
+Vin vin 0 {vdd}
+Vtck tck_source 0 0
+Vtdi tdi_source 0 0
+Iload vout 0 50u
+
+.ic v(xdut.xcore.xbias.pordly)=0
+
+* Take the current from a transient, after the power-on delay has released the controller
+.control
+set num_threads=1
+save vout i(vin) xdut.por_n
+tran 10n 20u
+meas tran por_rise when v(xdut.por_n)=0.9 rise=1
+meas tran supply avg i(vin) from=18u to=20u
+let iq = -1e6 * supply - 50
+echo "iq = $&iq"
+.endc
+.end

@@ -1,0 +1,23 @@
+Gruldo line regulation
+
+.include $ROOT/spice/gruldo.spice
+.include $ROOT/benches/fixture.spice
+
+* Settle at 1.98 V, ramp to 1.62 V over 10 us, settle again
+Vin vin 0 pwl(0 1.98 10u 1.98 20u 1.62 30u 1.62)
+Vtck tck_source 0 0
+Vtdi tdi_source 0 0
+Iload vout 0 5m
+
+.ic v(xdut.xcore.xbias.pordly)=0
+
+.control
+set num_threads=1
+save vout
+tran 10n 30u
+meas tran vout_high avg v(vout) from=9u to=10u
+meas tran vout_low avg v(vout) from=29u to=30u
+let dvout = 1000 * abs(vout_high - vout_low)
+echo "dvout = $&dvout"
+.endc
+.end

@@ -1,0 +1,48 @@
+Gruldo offset mode
+
+.include $ROOT/spice/gruldo.spice
+.include $ROOT/benches/fixture.spice
+
+Vin vin 0 {vdd}
+Iload vout 0 50u
+
+* Shift key A5C3, MSB first, at 10 MHz once power good is up
+Vtck tck_source 0 pulse(0 {vdd} 10u 1n 1n 49n 100n)
+Vtdi tdi_source 0 pwl(0 0 9.95u 0 9.951u {vdd} 10.05u {vdd} 10.051u 0 10.15u 0 10.151u {vdd} 10.25u {vdd} 10.251u 0
++ 10.35u 0 10.351u 0 10.45u 0 10.451u {vdd} 10.55u {vdd} 10.551u 0 10.65u 0 10.651u {vdd} 10.75u {vdd} 10.751u {vdd}
++ 10.85u {vdd} 10.851u {vdd} 10.95u {vdd} 10.951u 0 11.05u 0 11.051u 0 11.15u 0 11.151u 0 11.25u 0 11.251u 0
++ 11.35u 0 11.351u {vdd} 11.45u {vdd} 11.451u {vdd} 11.55u {vdd} 11.551u 0)
+
+.ic v(xdut.xcore.xbias.pordly)=0
+
+* Tighten truncation control: with the default, one step spans a whole clock edge and the key
+* register loses bits to a race that the circuit does not have
+.options trtol=1
+
+.control
+set num_threads=1
+save vout atest vref pg vin xdut.xcore.g1 xdut.offset_en
+tran 10n 20u
+
+* Normal-mode offset at g1, then the offset-mode reading on atest
+meas tran g1_normal avg v(xdut.xcore.g1) from=9u to=9.9u
+meas tran vref_normal avg v(vref) from=9u to=9.9u
+meas tran atest_offset avg v(atest) from=18u to=20u
+meas tran vref_offset avg v(vref) from=18u to=20u
+let normal_offset = g1_normal - vref_normal
+let reading = atest_offset - vref_offset
+meas tran offset_enable find v(xdut.offset_en) at=20u
+if offset_enable lt 0.9
+  echo "offset: the key did not enter offset mode"
+  quit 1
+end
+let error = 1000 * abs(reading - normal_offset)
+echo "error = $&error"
+
+* Power good must drop with vout near vref
+meas tran pg_level avg v(pg) from=18u to=20u
+meas tran vin_level avg v(vin) from=18u to=20u
+let pg_low = pg_level lt 0.5 * vin_level
+echo "pg_low = $&pg_low"
+.endc
+.end

@@ -1,0 +1,22 @@
+Gruldo start-up
+
+.include $ROOT/spice/gruldo.spice
+.include $ROOT/benches/fixture.spice
+
+* 10 us supply ramp from 0 V, reset left high with the supply
+Vin vin 0 pwl(0 0 10u {vdd})
+Vtck tck_source 0 0
+Vtdi tdi_source 0 0
+* The domain stays idle until power good releases it, so the ramp carries the light load.
+* The load follows the supply, because a sink of fixed current would drive vout below ground at 0 V.
+Iload vout 0 pwl(0 0 10u 50u)
+
+.control
+set num_threads=1
+save vout pg vin xdut.xcore.xbias.nres
+tran 10n 60u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vin) v(vout) v(pg) v(xdut.xcore.xbias.nres)
+.endc
+.end

@@ -1,0 +1,50 @@
+Gruldo load steps
+
+.include $ROOT/spice/gruldo.spice
+.include $ROOT/benches/fixture.spice
+
+Vin vin 0 {vdd}
+Vtck tck_source 0 0
+Vtdi tdi_source 0 0
+
+* Step 50 uA to 5 mA and back twice, 100 ns edges, after power good
+Iload vout 0 pwl(0 50u 12u 50u 12.1u 5m 22u 5m 22.1u 50u 32u 50u 32.1u 5m 42u 5m 42.1u 50u 52u 50u)
+
+.ic v(xdut.xcore.xbias.pordly)=0
+
+.control
+set num_threads=1
+save vout pg vin
+tran 5n 52u
+
+* Undershoot below the level just before each rising step
+meas tran before_1 avg v(vout) from=11.5u to=12u
+meas tran low_1 min v(vout) from=12u to=14u
+meas tran before_2 avg v(vout) from=31.5u to=32u
+meas tran low_2 min v(vout) from=32u to=34u
+let drop = max(before_1 - low_1, before_2 - low_2)
+let undershoot = 1000 * drop
+echo "undershoot = $&undershoot"
+
+* Settled error at the end of every level
+meas tran level_0 avg v(vout) from=11.5u to=12u
+meas tran level_1 avg v(vout) from=21.5u to=22u
+meas tran level_2 avg v(vout) from=31.5u to=32u
+meas tran level_3 avg v(vout) from=41.5u to=42u
+meas tran level_4 avg v(vout) from=51.5u to=52u
+let errors = abs(vector(5) * 0 + 1.2 - 0)
+let errors[0] = abs(level_0 - 1.2)
+let errors[1] = abs(level_1 - 1.2)
+let errors[2] = abs(level_2 - 1.2)
+let errors[3] = abs(level_3 - 1.2)
+let errors[4] = abs(level_4 - 1.2)
+let settled_error = 1000 * vecmax(errors)
+echo "settled_error = $&settled_error"
+
+* Power good high through every step
+meas tran pg_lowest min v(pg) from=11u to=52u
+meas tran vin_level avg v(vin) from=11u to=52u
+let pg_high = pg_lowest gt 0.5 * vin_level
+echo "pg_high = $&pg_high"
+.endc
+.end
