@@ -16,6 +16,9 @@ Iload vout 0 pwl(0 50u 12u 50u 12.1u 5m 22u 5m 22.1u 50u 32u 50u 32.1u 5m 42u 5m
 set num_threads=1
 save vout pg vin
 tran 5n 52u
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat v(vout) v(pg)
 
 * Undershoot below the level just before each rising step
 meas tran before_1 avg v(vout) from=11.5u to=12u
