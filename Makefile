@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists clean
+.PHONY: all netlists test step-plot loop-probe clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -17,6 +17,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 -include mk/*.mk
+
+# Run the tests
+test:
+	python3 -m pytest -v tests
+
+# Step loads at tt and plot vout
+step-plot: all
+	signoff sim signoff/gruldo.toml step --corner tt
+	python3 scripts/plot_step.py $(BUILD)/signoff/gruldo.sim.step/spec/step/tt/step.dat -o doc/step_tt.png
+
+# Compare the loop bench with a probe in the normal-mode loop, at tt
+loop-probe: all
+	cd benches && ngspice -b loop_probe.sp | grep normal-mode
 
 clean:
 	rm -rf $(BUILD)
