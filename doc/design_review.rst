@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had not written it. Th
      - Current injected at a split node weights the lower mirror halves and the fold sources by their gm over the pair's. With 25 um2 devices the offset alone reaches 16 to 18 mV at ``vout`` (3 sigma), and the total 24 to 28 mV.
      - serious
      - Pair of 60 um2 each, mirror halves and fold sources of 100 um2 or more in strong inversion.
-     - Row output_error, 30 samples at every corner, both loads. Worst 1.179 V (ss_cold, 5 mA).
+     - Row output_error, 30 samples at every corner, both loads. Worst 1.180 V (ss_cold, 5 mA).
    * - 2
      - Thirty samples can read sigma 1.28 times high and put the mean 0.37 sigma off, which the error budget left out.
      - serious
@@ -26,12 +26,12 @@ The plan was reviewed before design work by reviewers who had not written it. Th
      - With both fold sources plain, their ripple cancels through the mirror and the gate follows ground, which sets rejection at 38 to 39 dB.
      - serious
      - Only the input-side fold source is cascoded.
-     - Row psrr_10k at every corner. Met at tt (44.2 dB) and ff_hot, missed at ss_cold (36.7 dB) and listed as open.
+     - Row psrr_10k at every corner. Worst 40.5 dB at ss_cold, after the pass device was widened (design notes).
    * - 4
      - The pass device sized at ss_cold for a 0.3 V gate drops out at ss, 1.62 V, 100 C, giving 3.3 to 3.9 mA.
      - serious
-     - Sized at ss, 1.62 V, 100 C for 5 mA with its gate at 0.5 V (W=240, L=0.15).
-     - ``signoff sim signoff/gruldo.toml dc --corner ss_cold --at temp=100 --samples 0`` at 5 mA: ``vout`` = 1.1947 V.
+     - Sized at ss, 1.62 V, 100 C for 5 mA with its gate at 0.5 V, then widened for supply rejection at ss_cold (W=400, L=0.15).
+     - ``signoff sim signoff/gruldo.toml dc --corner ss_cold --at temp=100 --samples 0`` at 5 mA: ``vout`` = 1.1955 V.
    * - 5
      - With ``rst_n`` left high, the controller's flip-flops power up at random and most codes select a test mode, so ``vout`` never comes up.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had not written it. Th
      - In loop-gain mode the tap no longer drives ``g1``, so the tap pole goes missing and the bench reads 4 to 12 degrees high.
      - serious
      - The tap moves onto a dummy copy of ``g1``.
-     - Row phase_margin. The comparison with a probe in the normal-mode loop is in the design notes: the bench reads 8 to 9 degrees low at tt.
+     - Row phase_margin. The comparison with a probe in the normal-mode loop is in the design notes: the bench reads about 10 degrees low at tt.
    * - 8
      - 180 dc runs from a full power-up, and faults judged on output_error, take CI to 32 to 61 minutes.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had not written it. Th
      - A 1 MHz crossover gives exactly 40 dB at 10 kHz at ss_cold, and the passive spread moves the crossover by 1.5 to 2 times.
      - minor
      - Crossover of 2 MHz or more at ss_cold, 4 MHz or less at ff_hot.
-     - Rows phase_margin and psrr_10k. The crossover is 1.35 MHz at ss_cold, under the target, which is one cause of the open psrr_10k row.
+     - Rows phase_margin and psrr_10k. The crossover at 5 mA is 1.61 MHz at ss_cold and 2.48 MHz at ff_hot, so the ss_cold target is missed while both rows are met.
    * - 10
      - Start-up times were counted from the end of the ramp, while the rows count from its start.
      - minor

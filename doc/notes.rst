@@ -10,16 +10,28 @@ The Cc local loop oscillated at 5 mA
    The first circuit rang at about 2.5 MHz and never settled once the load reached 5 mA. Cc, the upper mirror device and the pass device form a local loop of their own. Its two non-dominant poles have a natural frequency of sqrt(gm_pass gm_upper / (C_gate C_load)) and a damping of about 0.05 at 5 mA, where the pass gm is near 27 mS and the upper device carries 7 uA. The local loop crossed 0 dB at 44 MHz with -9 degrees of margin. The fix is a damping network from the gate, 7 kOhm of res_high_po in series with a cap_mim_m3_1, which turns the gate into a resistance at the local loop's crossover.
 
 Damping to vin cost 100 mV of undershoot
-   With the damping capacitor (1.3 pF) returned to ``vin``, the gate had to move 1.5 pF by 0.43 V on a load step, and Cc could only lend about Cc times dV/dt to do it. Undershoot was 222 to 226 mV. The capacitor now returns to ``vout`` (0.8 pF), where a falling ``vout`` pulls the gate down through it. Undershoot fell to 121 mV at tt.
+   With the damping capacitor (1.3 pF) returned to ``vin``, the gate had to move 1.5 pF by 0.43 V on a load step, and Cc could only lend about Cc times dV/dt to do it. Undershoot was 222 to 226 mV. The capacitor now returns to ``vout`` (0.8 pF), where a falling ``vout`` pulls the gate down through it. Undershoot fell to 121 mV at tt. A smaller damping capacitor to ``vout`` gives less undershoot again (see the table below), and 0.4 pF is kept.
 
 Phase margin at 50 uA with a 240 kOhm ladder
-   With the 240 kOhm ladder, the 60 kOhm tap and the gate capacitance of the pair (about 0.5 pF with the switch junctions) made a pole near 4.4 MHz, and the loop bench read 38 degrees at 50 uA. The ladder is now 120 kOhm (10 uA), which moves the tap pole to about 9 MHz and gave 46 degrees. Cc of 2.8 pF with a 12 uA tail then gave 54 degrees at 50 uA, 44 dB of rejection at 10 kHz and a crossover of 1.6 MHz. The ladder current is 5 uA over its budget line, and the quiescent current is 46 uA against the 60 uA limit.
+   With the 240 kOhm ladder, the 60 kOhm tap and the gate capacitance of the pair (about 0.5 pF with the switch junctions) made a pole near 4.4 MHz, and the loop bench read 38 degrees at 50 uA. The ladder is now 120 kOhm (10 uA), which moves the tap pole to about 9 MHz and gave 46 degrees. Cc of 2.8 pF with a 12 uA tail then gave 54 degrees at 50 uA, 44 dB of rejection at 10 kHz and a crossover of 1.6 MHz, with the W=240 pass device. The ladder current is 5 uA over its budget line, and the quiescent current is 46 uA against the 60 uA limit.
 
 Loop bench against the normal-mode loop
-   ``make loop-probe`` breaks the normal-mode loop between the ladder tap and the tap switch and measures the return ratio by Middlebrook's voltage and current injection (``benches/loop_probe.sp``). At tt it gives 64.4 degrees at 50 uA (crossover 1.56 MHz) and 87.6 degrees at 5 mA (1.60 MHz). The loop bench, with the tap on its dummy, gives 56.1 and 78.8 degrees. It reads 8 to 9 degrees low, so the phase_margin row errs on the safe side. Voltage injection alone gives 62.6 and 85.6 degrees, which agrees within 2 degrees. The dummy was first a full copy of the input device with its channel fully inverted, which holds 1.5 times the gate capacitance of the input device in saturation. At 2/3 width it gained 2.3 degrees. The remaining difference was not traced.
+   ``make loop-probe`` breaks the normal-mode loop between the ladder tap and the tap switch and measures the return ratio by Middlebrook's voltage and current injection (``benches/loop_probe.sp``). At tt it gives 63.3 degrees at 50 uA (crossover 1.84 MHz) and 88.3 degrees at 5 mA (1.86 MHz). The loop bench, with the tap on its dummy, gives 53.4 and 78.1 degrees (``signoff sim signoff/gruldo.toml loop --corner tt``). It reads about 10 degrees low, so the phase_margin row errs on the safe side. On an earlier circuit (W=240 pass device), voltage injection alone agreed with the double injection within 2 degrees. The dummy was first a full copy of the input device with its channel fully inverted, which holds 1.5 times the gate capacitance of the input device in saturation. At 2/3 width it gained 2.3 degrees. The rest of the difference was not traced.
 
-Open: supply rejection at ss_cold
-   At ss_cold the rejection at 10 kHz is 36.7 dB against 40 dB. The loop crossover there is 1.35 MHz, only 1.9 dB lower than at tt, so the loss of about 7.5 dB comes mostly from the pass device. At 1.62 V, -20 C and 5 mA its gate sits near 0.39 V and it runs at the edge of saturation, so ripple on ``vin`` reaches ``vout`` through its output conductance. One attempt is recorded (the circuit above). A wider pass device would add gate charge, and undershoot at ff_hot is already 149 mV.
+Supply rejection at ss_cold
+   With a pass device of W=240 the rejection at 10 kHz at ss_cold was 36.7 dB against 40 dB, while tt gave 44.2 dB. The loop crossover there was 1.35 MHz, only 1.9 dB below tt, so most of the loss came from the pass device. At 1.62 V, -20 C and 5 mA its gate sat at 0.39 V, near the amplifier's floor, and ripple on ``vin`` reached ``vout`` through its output conductance. These circuits were run (``signoff sim`` psrr at ss_cold and step at ff_hot):
+
+   ========================================  ==================  ======================
+   Pass device, damping capacitor to vout    psrr_10k, ss_cold   undershoot, ff_hot
+   ========================================  ==================  ======================
+   W=240, 0.8 pF                             36.7 dB             149.1 mV
+   W=360, 0.8 pF                             39.9 dB             157.2 mV
+   W=360, 1.2 pF                             39.6 dB             163.0 mV
+   W=360, 0.5 pF                             40.0 dB             148.5 mV
+   W=400, 0.4 pF                             40.5 dB             148.3 mV
+   ========================================  ==================  ======================
+
+   The last circuit is the one kept, and CI meets both rows with it at every corner. The margins are small (0.5 dB and 1.7 mV), and the phase margin at ff_hot and 50 uA is 47.8 degrees. A lower amplifier floor, so that the gate can sit lower at ss_cold, would buy rejection without gate charge.
 
 Amplifier and bias
 ------------------

@@ -32,19 +32,19 @@ Every figure below comes from the schematic (xschem netlists with estimated wire
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output, mean minus and plus 3 sigma of 30 samples, worst load (V) | 1.176 to 1.224 | 1.182 to 1.210 | 1.179 to 1.209 | 1.183 to 1.214 |
-| Phase margin, loop bench, 50 uA / 5 mA (deg) | at least 45 | 56.1 / 78.8 | 62.9 / 80.8 | 49.3 / 75.9 |
-| Undershoot, 50 uA to 5 mA in 100 ns (mV) | at most 150 | 121 | 107 | 149 |
-| Line, 1.98 V to 1.62 V at 5 mA (mV) | at most 12 | | 2.6 | |
-| Supply rejection at 10 kHz, 5 mA (dB) | at least 40 | 44.2 | 36.7 (open) | 46.0 |
-| Supply rejection at 1 MHz, 5 mA (dB), stretch | at least 20 | 15.4 | 13.2 | 17.0 |
+| Output, mean minus and plus 3 sigma of 30 samples, worst load (V) | 1.176 to 1.224 | 1.182 to 1.211 | 1.180 to 1.209 | 1.184 to 1.216 |
+| Phase margin, loop bench, 50 uA / 5 mA (deg) | at least 45 | 53.4 / 78.1 | 61.5 / 80.5 | 47.8 / 74.9 |
+| Undershoot, 50 uA to 5 mA in 100 ns (mV) | at most 150 | 122 | 106 | 148 |
+| Line, 1.98 V to 1.62 V at 5 mA (mV) | at most 12 | | 2.3 | |
+| Supply rejection at 10 kHz, 5 mA (dB) | at least 40 | 45.0 | 40.5 | 46.4 |
+| Supply rejection at 1 MHz, 5 mA (dB), stretch | at least 20 | 20.4 | 18.6 | 22.0 |
 | Quiescent current, 50 uA load (uA) | at most 60 | 46.0 | | |
 | Offset-mode reading less normal offset, 30 samples (mV) | at most 1 | 0.11 | | |
-| Settled error stepping loads (mV) | at most 24 | 4.7 | 6.8 | 3.8 |
+| Settled error stepping loads (mV) | at most 24 | 4.3 | 6.1 | 3.4 |
 | Bias ready from the start of the ramp (us) | at most 20 | 11.3 | 14.8 | 9.3 |
 | Regulator ready from the start of the ramp (us) | at most 50 | 15.5 | 20.5 | 13.2 |
 
-The open rows, with their reasons, are listed in `signoff/pending`. CI prints that file on every run. The stretch row at 1 MHz is missed and gates nothing.
+Every transistor row is met on the schematic at each corner where the specification holds it. The rows still open (the model, the controller's benches and flow) are listed in `signoff/pending` with their reasons, and CI prints that file on every run. The stretch row at 1 MHz is missed at ss_cold and gates nothing.
 
 ![vout stepping loads at tt](doc/step_tt.png)
 
