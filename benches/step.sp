@@ -25,8 +25,10 @@ meas tran before_1 avg v(vout) from=11.5u to=12u
 meas tran low_1 min v(vout) from=12u to=14u
 meas tran before_2 avg v(vout) from=31.5u to=32u
 meas tran low_2 min v(vout) from=32u to=34u
-let drop = max(before_1 - low_1, before_2 - low_2)
-let undershoot = 1000 * drop
+let drops = vector(2)
+let drops[0] = before_1 - low_1
+let drops[1] = before_2 - low_2
+let undershoot = 1000 * vecmax(drops)
 echo "undershoot = $&undershoot"
 
 * Settled error at the end of every level
@@ -35,7 +37,7 @@ meas tran level_1 avg v(vout) from=21.5u to=22u
 meas tran level_2 avg v(vout) from=31.5u to=32u
 meas tran level_3 avg v(vout) from=41.5u to=42u
 meas tran level_4 avg v(vout) from=51.5u to=52u
-let errors = abs(vector(5) * 0 + 1.2 - 0)
+let errors = vector(5)
 let errors[0] = abs(level_0 - 1.2)
 let errors[1] = abs(level_1 - 1.2)
 let errors[2] = abs(level_2 - 1.2)

@@ -18,7 +18,7 @@ def log(message):
     print(f"ctrl_state: {message}", flush=True)
 
 
-def storage_node(cell, pins, body):
+def storage_node(cell, body):
     """The net whose inverter drives Q, for a flip-flop cell."""
     gates = set()
     for line in body[1:]:
@@ -55,7 +55,7 @@ def holds(text, top, prefix, mode, supply):
             raise NetlistError(f"instance {instance}: {len(nets)} nets for {len(pins)} pins")
         output = nets[pins.index("Q")]
         level = wanted.get(output, 0)
-        node = storage_node(cell, pins, cells[cell][1])
+        node = storage_node(cell, cells[cell][1])
         # The storage node is the inverse of Q
         rail = "0" if level else supply
         lines.append(f"Rhold_{instance.lower()} {prefix}.{instance.lower()}.{node.lower()} {rail} 1k")

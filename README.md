@@ -39,7 +39,7 @@ Every figure below comes from the schematic (xschem netlists with estimated wire
 | Supply rejection at 10 kHz, 5 mA (dB) | at least 40 | 45.0 | 40.5 | 46.4 |
 | Supply rejection at 1 MHz, 5 mA (dB), stretch | at least 20 | 20.4 | 18.6 | 22.0 |
 | Quiescent current, 50 uA load (uA) | at most 60 | 46.0 | | |
-| Offset-mode reading less normal offset, 30 samples (mV) | at most 1 | 0.11 | | |
+| Offset-mode reading less normal offset, 30 samples (mV) | at most 1 | 0.13 | | |
 | Settled error stepping loads (mV) | at most 24 | 4.3 | 6.1 | 3.4 |
 | Bias ready from the start of the ramp (us) | at most 20 | 11.3 | 14.8 | 9.3 |
 | Regulator ready from the start of the ramp (us) | at most 50 | 15.5 | 20.5 | 13.2 |
