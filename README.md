@@ -66,7 +66,7 @@ To run the tests:
 make test
 ```
 
-`make all` builds the xschem netlists, synthesises the controller with Yosys and converts it to transistor SPICE. `signoff run signoff/gruldo.toml` runs every bench at every corner. `bash .ci/run` does all of this from a clean build, as CI does. A whole run of `.ci/run` from a clean clone took 567 s (9.5 minutes) on 8 cores, of which the benches took 499 s and the planted fault 58 s.
+`make all` builds the xschem netlists, synthesises the controller with Yosys and converts it to transistor SPICE. `signoff run signoff/gruldo.toml` runs every bench at every corner. `bash .ci/run` does all of this from a clean build, as CI does. A whole run of `.ci/run` from a clean clone took 546 s (9.1 minutes) on 8 cores, of which the benches took 467 s and the planted fault 72 s.
 
 ## Layout of the repository
 
