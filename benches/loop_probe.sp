@@ -24,16 +24,9 @@ Xpgcomp vin vss vbp vref tap_rise tap_fall por_n pg gruldo_pgcomp
 Xctrl tck tdi rst_n por_n pg offset_en loop_en leak_en vin vss gruldo_ctrl
 .ends gruldo_probe
 
-Vref_source vref_source 0 0.6
-Rref vref_source vref 10k
-Cref vref 0 1p
-Rtck 0 tck 50
-Rtdi 0 tdi 50
-Rrst vin rst_n 50
-Rmeter atest 0 10meg
-Cmeter atest 0 20p
-Cpg pg 0 50f
-XCload vout 0 sky130_fd_pr__cap_mim_m3_1 W=224 L=224 MF=1
+.include surroundings.spice
+Vtck tck_source 0 0
+Vtdi tdi_source 0 0
 Vin vin 0 {vdd}
 Iload vout 0 {iload}
 Xdut vin 0 vout vref pg atest tck tdi rst_n gruldo_probe
