@@ -534,10 +534,10 @@ C {lab_pin.sym} 320 90 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 320 60 0 1 {name=l156 lab=vss}
 T {lower, 100 um2} 360 50 0 0 0.25 0.25 {}
 T {Indirect compensation into the output-side split node} 700 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -80 0 0 {name=CC W=37 L=37 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -80 0 0 {name=CC[3:0] W=18.5 L=18.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 750 -110 0 0 {name=l157 lab=vout}
 C {lab_pin.sym} 750 -50 0 0 {name=l158 lab=s2}
-T {2.8 pF: unity-gain frequency near 2 MHz with the 12 uA tail} 790 -90 0 0 0.25 0.25 {}
+T {2.8 pF in four 18.5 um units: crossover near 2 MHz, and each unit within the 30 um that Magic draws} 790 -90 0 0 0.25 0.25 {}
 T {Wire estimates} 700 140 0 0 0.25 0.25 {}
 C {capa.sym} 700 220 0 0 {name=Cw1 value=10f}
 C {lab_pin.sym} 700 190 0 0 {name=l159 lab=tail}
