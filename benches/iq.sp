@@ -8,9 +8,13 @@ Vtck tck_source 0 0
 Vtdi tdi_source 0 0
 Iload vout 0 50u
 
-.ic v(xdut.xcore.xbias.pordly)=0
+.ic v(xdut.xcore.pordly)=0
 
 * Take the current from a transient, after the power-on delay has released the controller
+* Tighten truncation control: with the default, 10 ns trapezoidal steps ring and can flip
+* a controller latch as the power-on reset releases
+.options trtol=1
+
 .control
 set num_threads=1
 save vout i(vin) xdut.por_n

@@ -11,12 +11,16 @@ Vtdi tdi_source 0 0
 * The load follows the supply, because a sink of fixed current would drive vout below ground at 0 V.
 Iload vout 0 pwl(0 0 10u 50u)
 
+* Tighten truncation control: with the default, 10 ns trapezoidal steps ring and can flip
+* a controller latch as the power-on reset releases
+.options trtol=1
+
 .control
 set num_threads=1
-save vout pg vin xdut.xcore.xbias.nres
+save vout pg vin xdut.xcore.nres
 tran 10n 60u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vin) v(vout) v(pg) v(xdut.xcore.xbias.nres)
+wrdata startup.dat v(vin) v(vout) v(pg) v(xdut.xcore.nres)
 .endc
 .end

@@ -71,7 +71,7 @@ def startup_figures(time, vin, vout, pg, bias):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?", help="default: startup.dat in $SIGNOFF_DIR")
-    parser.add_argument("--bias", default="v(xdut.xcore.xbias.nres)")
+    parser.add_argument("--bias", default="v(xdut.xcore.nres)")
     args = parser.parse_args(argv)
     path = args.waveform or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
     names = ["time", "v(vin)", "v(vout)", "v(pg)", args.bias]

@@ -10,6 +10,8 @@ C {iopin.sym} -400 -740 0 0 {name=p2 lab=vss}
 C {opin.sym} -400 -700 0 0 {name=p3 lab=vbp}
 C {opin.sym} -400 -660 0 0 {name=p4 lab=vbpc}
 C {opin.sym} -400 -620 0 0 {name=p5 lab=por_n}
+C {iopin.sym} -400 -580 0 0 {name=p6 lab=nres}
+C {iopin.sym} -400 -540 0 0 {name=p7 lab=pordly}
 T {Beta multiplier} 0 -900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -760 0 0 {name=MP1
 W=4
