@@ -26,6 +26,10 @@ Gruldo is a capacitor-less low-dropout regulator hard macro for the always-on do
 | atest | analog | test pin, `vout` in offset mode, loop input in loop-gain mode |
 | tck, tdi, rst_n | input | test clock, serial key (A5C3, MSB first), controller reset (active low, may be left high) |
 
+## Departures from the specification
+
+The input pair of the error amplifier, and the pair of the power-good comparator, are pfet_01v8_lvt with their bodies on the tail, where the specification names pfet_01v8. A plain pfet_01v8 pair (W=40, L=1.5) needs 1.16 V from source to gate at ss, -20 C and 6 uA, so its tail would sit at 1.76 V, above the 1.62 V supply, and no size rescues it (W=200, L=4 still needs 1.14 V). The lvt pair leaves 0.39 V of tail headroom at that corner.
+
 ## Results
 
 Every figure below comes from the schematic (xschem netlists with estimated wire loads, the controller at transistor level from the kit's cell SPICE) in the run `signoff run signoff/gruldo.toml` of CI, unless the row says otherwise. Nothing is extracted yet, and there is no model yet.
