@@ -111,8 +111,9 @@ proc point {net band x y side} {
 }
 
 # Place one MOS row, its body ties and jumpers
-# Each entry is {name kind size left gate right}; kind n, p or lvt.
-# Source and drain straps run to the band on side sd, gates to the other.
+# Each entry is {name kind size left gate right ?along?}; kind n, p or lvt.
+# Source and drain straps run to the band on side sd, gates to the other, or
+# along with them for a long device that has room between its straps.
 proc mos_row {row x0 base body sd entries draw} {
     global size bars
     set device(n) sky130_fd_pr__nfet_01v8
@@ -126,7 +127,7 @@ proc mos_row {row x0 base body sd entries draw} {
     set sd_band [expr {$sd eq "down" ? $row - 1 : $row}]
     set first 1
     foreach entry $entries {
-        lassign $entry name kind key left gate right
+        lassign $entry name kind key left gate right along
         lassign [sizes $key] w l
         set geo [mos_geometry [expr {$kind eq "n" ? "n" : "p"}] $w $l]
         set half [dict get $geo ring_x]
@@ -190,6 +191,11 @@ proc mos_row {row x0 base body sd entries draw} {
 
         # Gate to its band, or to the ring when it is the body
         set gate_side [expr {$sd eq "down" ? 1 : -1}]
+        set band $gate_band
+        if {$along eq "along"} {
+            set gate_side [expr {-$gate_side}]
+            set band $sd_band
+        }
         set yp [expr {$y + $gate_side * [dict get $geo pad]}]
         if {$gate eq $body} {
             if {$draw} {
@@ -198,7 +204,7 @@ proc mos_row {row x0 base body sd entries draw} {
             }
         } else {
             if {$draw} { via via1 $x $yp 0.17 0.13 }
-            point $gate $gate_band $x $yp [expr {$sd eq "down" ? "up" : "down"}]
+            point $gate $band $x $yp [expr {$gate_side > 0 ? "up" : "down"}]
         }
         set x [expr {$x + $half}]
     }
@@ -322,8 +328,10 @@ foreach entry $entries {
 }
 lappend rows [list res vss $flipped]
 
-# Beta multiplier nfets, start-up and power-on reset
-set entries [list {mn_dummy_left n bias_n vss vss vss}]
+# Start-up and power-on reset nfets, then the beta multiplier's
+set entries {{ms1 n small_n vss start vbp along} {ms3 n start_n start vgn vss}}
+lappend entries {mi2 n small_n vss pordly por_b} {mi4 n por_n vss por_b por_n} {mn3 n bias_n vss vgn vbpc}
+lappend entries {mn_dummy_left n bias_n vss vss vss}
 for {set i 0} {$i < 4} {incr i} {
     lappend entries [expr {$i % 2 ? [list mn2_$i n bias_n vbp vgn nres] : [list mn2_$i n bias_n nres vgn vbp]}]
 }
@@ -332,12 +340,19 @@ for {set i 4} {$i < 8} {incr i} {
     lappend entries [expr {$i % 2 ? [list mn2_$i n bias_n vbp vgn nres] : [list mn2_$i n bias_n nres vgn vbp]}]
 }
 lappend entries {mn_dummy_right n bias_n vss vss vss}
-lappend entries {mn3 n bias_n vss vgn vbpc} {ms3 n start_n vss vgn start} {ms1 n small_n vss start vbp}
-lappend entries {mi2 n small_n vss pordly por_b} {mi4 n por_n vss por_b por_n}
-lappend rows [list mos vss down $entries]
+lappend rows [list mos vss up $entries]
+
+# Start-up pull at the left, so that the start node stays short and in one band with its nfets
+# The start-up leg's current is tiny, and every fF on its node delays the bias.
+set entries {}
+for {set i 0} {$i < 8} {incr i} {
+    set a [expr {$i == 0 ? "start" : "pull_mid_[expr {$i - 1}]"}]
+    set b [expr {$i == 7 ? "vin" : "pull_mid_$i"}]
+    lappend entries [list ms2_$i p pull $a vgn $b]
+}
 
 # Bias units: tail and bias mirror interdigitated, a dummy at each end
-set entries [list {mt_dummy_left p unit vin vin vin}]
+lappend entries {mt_dummy_left p unit vin vin vin}
 set order {t t t p1 t t t t t t p2 t t t}
 set t 0
 foreach unit $order {
@@ -350,13 +365,8 @@ foreach unit $order {
 lappend entries {mt_dummy_right p unit vin vin vin}
 lappend rows [list mos vin down $entries]
 
-# Cascode bias, start-up pull, power-on delay and inverters
+# Cascode bias, power-on delay and inverters
 set entries [list {mc1 p replica replica_source vbpc vbpc}]
-for {set i 7} {$i >= 0} {incr i -1} {
-    set a [expr {$i == 7 ? "vin" : "pull_mid_$i"}]
-    set b [expr {$i == 0 ? "start" : "pull_mid_[expr {$i - 1}]"}]
-    lappend entries [list ms2_$i p pull $a vgn $b]
-}
 lappend entries {md1_1 p delay vin vbp delay_mid_0} {md1_0 p delay delay_mid_0 vbp pordly}
 lappend entries {mi1 p por_p1 vin pordly por_b} {mi3 p por_p3 vin por_b por_n}
 lappend rows [list mos vin down $entries]
