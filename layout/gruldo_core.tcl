@@ -1,11 +1,13 @@
 # Gruldo core layout
 
-# Device sizes (W, L in um)
+# Device sizes (W, L in um), one finger each; a device of several fingers is drawn as
+# repeated fingers that LVS merges
 array set size {
     unit       {4 4}
     pair       {10 1.5}
     tap_dummy  {7 1.5}
-    mirror_up  {10 5}
+    mirror_up  {30 4}
+    sink       {2 1}
     mirror_low {5 10}
     cascode    {10 1}
     bias_n     {5 1}
@@ -26,7 +28,8 @@ array set size {
     cc         {18.5 18.5}
     delay_cap  {15 15.5}
 }
-set cc_units 4
+set tail_units 14
+set cc_units 6
 
 # Rules and pitches (um)
 set bus_pitch 0.7
@@ -353,7 +356,10 @@ for {set i 0} {$i < 8} {incr i} {
 
 # Bias units: tail and bias mirror interdigitated, a dummy at each end
 lappend entries {mt_dummy_left p unit vin vin vin}
-set order {t t t p1 t t t t t t p2 t t t}
+set half [expr {$tail_units / 2}]
+set order [lrepeat $tail_units t]
+set order [linsert $order [expr {$half + $half / 2}] p2]
+set order [linsert $order [expr {$half / 2}] p1]
 set t 0
 foreach unit $order {
     switch $unit {
@@ -376,6 +382,7 @@ set entries {
     {mnoi n sw_n vss offset_en offset_n} {mnli n sw_n vss loop_en loop_n} {mnki n sw_n vss leak_en leak_n}
     {mnn1 n sw_n vss offset_en normal} {mnn2 n sw_n normal loop_en vss} {mnni n sw_n vss normal normal_n}
     {mnfb n tg_n fb normal g1} {mnofs n tg_n vout offset_en g1} {mnato n tg_n vout offset_en atest}
+    {msink n sink vss offset_en vout}
     {mnatg n tg_n atest loop_en g1} {mndfb n tg_n fb loop_en g1_dummy} {mndofs n tg_n vin vss g1_dummy}
     {mndatg n tg_n g1_dummy vss vin}
 }
@@ -415,28 +422,28 @@ lappend rows [list mos vss down {
     {ml_dummy_right n mirror_low vss vss vss}
 }]
 
-# Split-length mirror, upper halves
+# Split-length mirror, upper halves, centred under the fold sources
 lappend rows [list mos vss up {
     {mu_dummy_left n mirror_up vss vss vss}
     {mu1_0 n mirror_up s1 d1 d1} {mu2_0 n mirror_up s2 d1 gate}
     {mu2_1 n mirror_up gate d1 s2} {mu1_1 n mirror_up d1 d1 s1}
     {mu_dummy_right n mirror_up vss vss vss}
-}]
+} centred]
 
-# Fold sources in common centroid, the cascode and the leakage switch
-set entries [list {mf_dummy_left p unit vin vin vin}]
+# Fold sources in common centroid, the output side clustered at the centre with the
+# leakage switch, so that the gate net stays short; the cascode at both ends
+set entries {{mc_0 p cascode c1 vbpc d1} {mc_1 p cascode d1 vbpc c1} {mf_dummy_left p unit vin vin vin}}
 set n 0
-foreach group {0 1 2 3 4} {
-    foreach unit {1 2 2 1} {
-        incr n
-        lappend entries [list mf${unit}_$n p unit vin vbp [expr {$unit == 1 ? "c1" : "gate"}]]
+foreach unit {1 1 1 1 1 2 2 2 2 2 leak 2 2 2 2 2 1 1 1 1 1} {
+    if {$unit eq "leak"} {
+        lappend entries {mlk p leak gate leak_n vin}
+        continue
     }
+    set drain [expr {$unit == 1 ? "c1" : "gate"}]
+    lappend entries [expr {$n % 2 ? [list mf${unit}_$n p unit $drain vbp vin] : [list mf${unit}_$n p unit vin vbp $drain]}]
+    incr n
 }
-lappend entries {mf_dummy_right p unit vin vin vin}
-lappend entries {mlk p leak vin leak_n gate}
-for {set i 0} {$i < 4} {incr i} {
-    lappend entries [expr {$i % 2 ? [list mc_$i p cascode d1 vbpc c1] : [list mc_$i p cascode c1 vbpc d1]}]
-}
+lappend entries {mf_dummy_right p unit vin vin vin} {mc_2 p cascode c1 vbpc d1} {mc_3 p cascode d1 vbpc c1}
 lappend rows [list mos vin down $entries]
 
 # Compensation and power-on delay capacitors
@@ -446,26 +453,40 @@ lappend entries {cd1 delay_cap pordly vss}
 lappend rows [list cap $entries]
 
 # Lay out every row once to find the bands, then for real
-proc lay_rows {rows x0 bases draw} {
-    set tops {}
+proc lay_rows {rows x0 bases shifts draw} {
+    set extents {}
     set row 0
     foreach spec $rows {
         set base [lindex $bases $row]
+        set x [expr {$x0 + [lindex $shifts $row]}]
         switch [lindex $spec 0] {
-            res { set result [res_row $row $x0 $base [lindex $spec 1] [lindex $spec 2] $draw] }
-            mos { set result [mos_row $row $x0 $base [lindex $spec 1] [lindex $spec 2] [lindex $spec 3] $draw] }
-            cap { set result [cap_row $row $x0 $base [lindex $spec 1] $draw] }
+            res { set result [res_row $row $x $base [lindex $spec 1] [lindex $spec 2] $draw] }
+            mos { set result [mos_row $row $x $base [lindex $spec 1] [lindex $spec 2] [lindex $spec 3] $draw] }
+            cap { set result [cap_row $row $x $base [lindex $spec 1] $draw] }
         }
-        lappend tops [lindex $result 0]
+        lappend extents $result
         incr row
     }
-    return $tops
+    return $extents
 }
 
 # Dry run at zero bases gives the row heights and the nets of each band
 set count [llength $rows]
 set bases [lrepeat $count 0]
-set heights [lay_rows $rows 0 $bases 0]
+set extents [lay_rows $rows 0 $bases [lrepeat $count 0] 0]
+set heights [lmap extent $extents {lindex $extent 0}]
+
+# Rows marked centred share their centre with the row above
+set shifts {}
+set row 0
+foreach spec $rows {
+    set shift 0
+    if {[lindex $spec 0] eq "mos" && [lindex $spec 4] eq "centred"} {
+        set shift [expr {([lindex $extents $row+1 1] - [lindex $extents $row 1]) / 2}]
+    }
+    lappend shifts $shift
+    incr row
+}
 
 # Nets that need a bus: more than one strap, or a label
 set uses [dict create]
@@ -494,9 +515,10 @@ for {set band 0} {$band < $count - 1} {incr band} {
     set shared {}
     foreach net $low { if {[lsearch $high $net] >= 0} { lappend shared $net } }
     set order {}
-    foreach net $low { if {[lsearch $shared $net] < 0} { lappend order $net } }
-    lappend order {*}$shared
-    foreach net $high { if {[lsearch $shared $net] < 0} { lappend order $net } }
+    foreach net $low { if {[lsearch $shared $net] < 0 && [lsearch $quiet $net] < 0} { lappend order $net } }
+    foreach net $shared { if {[lsearch $quiet $net] < 0} { lappend order $net } }
+    foreach net $high { if {[lsearch $shared $net] < 0 && [lsearch $quiet $net] < 0} { lappend order $net } }
+    foreach net $quiet { if {[lsearch $low $net] >= 0 || [lsearch $high $net] >= 0} { lappend order $net } }
     dict set band_nets $band $order
 }
 
@@ -509,7 +531,7 @@ for {set row 0} {$row < $count} {incr row} {
     if {$row < $count - 1} {
         set nets [dict get $band_nets $row]
         set n [llength $nets]
-        foreach net $quiet { if {[lsearch $nets $net] >= 0} { incr n [expr {round(2 * $quiet_gap / $bus_pitch)}] } }
+        foreach net $quiet { if {[lsearch $nets $net] >= 0} { incr n [expr {round($quiet_gap / $bus_pitch)}] } }
         set band [expr {max($band_min, 2 * $band_margin + $n * $bus_pitch)}]
         set y [expr {$y + $height + $band}]
     }
@@ -519,18 +541,19 @@ for {set row 0} {$row < $count} {incr row} {
 set x0 [expr {[llength $trunks] * $trunk_pitch + 3.0}]
 set points {}
 set bars {}
-set tops [lay_rows $rows $x0 $bases 1]
+set tops [lmap extent [lay_rows $rows $x0 $bases $shifts 1] {lindex $extent 0}]
 
 # Bus heights in each band
 set bus_y [dict create]
 for {set band 0} {$band < $count - 1} {incr band} {
     set y [expr {[lindex $tops $band] + $band_margin + $bus_height / 2}]
+    set first 1
     foreach net [dict get $band_nets $band] {
-        # Keep the amplifier output clear of its neighbours
-        set gap [expr {[lsearch $quiet $net] >= 0 ? $quiet_gap : 0}]
-        set y [expr {$y + $gap}]
+        # Keep the amplifier output last in its band and clear of the other buses
+        if {[lsearch $quiet $net] >= 0 && !$first} { set y [expr {$y + $quiet_gap}] }
         dict set bus_y $band $net $y
-        set y [expr {$y + $bus_pitch + $gap}]
+        set y [expr {$y + $bus_pitch}]
+        set first 0
     }
 }
 

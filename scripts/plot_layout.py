@@ -36,7 +36,11 @@ def main(argv=None):
     # Load the layout and keep its top cell
     print(f"plot_layout: reading {args.gds}")
     layout = db.Layout()
-    layout.read(args.gds)
+    try:
+        layout.read(args.gds)
+    except RuntimeError as error:
+        print(f"plot_layout: {error}", file=sys.stderr)
+        return 1
     tops = layout.top_cells()
     if len(tops) != 1:
         print(f"plot_layout: expected one top cell, found {len(tops)}", file=sys.stderr)
