@@ -28,8 +28,12 @@ array set size {
     cc         {18.5 18.5}
     delay_cap  {15 15.5}
 }
+
+# Unit counts
 set tail_units 14
 set cc_units 6
+set r1_segments 12
+set r2_segments 49
 
 # Rules and pitches (um)
 set bus_pitch 0.7
@@ -96,6 +100,7 @@ proc place {name device params x y} {
 }
 
 # MOS geometry from the kit generator, relative to the device centre
+# The offsets were read from the generator's output for this kit; DRC and LVS fail if it changes.
 proc mos_geometry {kind w l} {
     set pad [expr {$kind eq "n" ? 0.275 : 0.32}]
     set ring [expr {$kind eq "n" ? 0.70 : 0.745}]
@@ -118,7 +123,7 @@ proc point {net band x y side} {
 # Source and drain straps run to the band on side sd, gates to the other, or
 # along with them for a long device that has room between its straps.
 proc mos_row {row x0 base body sd entries draw} {
-    global size bars
+    global bars
     set device(n) sky130_fd_pr__nfet_01v8
     set device(p) sky130_fd_pr__pfet_01v8
     set device(lvt) sky130_fd_pr__pfet_01v8_lvt
@@ -226,7 +231,7 @@ proc mos_row {row x0 base body sd entries draw} {
 # Place the resistor array, chained by head jumpers
 # Each entry is {name bottom top}; a dummy has both ends on the body.
 proc res_row {row x0 base body entries draw} {
-    global size bars
+    global bars
     lassign [sizes res] w l
     set half 0.995
     set ring_out [expr {$l / 2 + 2.73}]
@@ -274,7 +279,6 @@ proc res_row {row x0 base body entries draw} {
 # Place the MIM capacitors, plates strapped down into the band below
 # Each entry is {name size top_plate bottom_plate}.
 proc cap_row {row x0 base entries draw} {
-    global size
     set x $x0
     set top $base
     foreach entry $entries {
@@ -311,25 +315,21 @@ proc cap_row {row x0 base entries draw} {
 set rows {}
 
 # Beta multiplier resistors, one device per segment, a dummy at each end
+# Each chain turns at alternate heads. R1 starts at a top head, so that nres, after an
+# even count, ends at a top head too.
 set entries [list [list rdummy_left vss vss]]
-for {set i 0} {$i < 12} {incr i} {
+for {set i 0} {$i < $r1_segments} {incr i} {
     set a [expr {$i == 0 ? "vss" : "core_mid_[expr {$i - 1}]"}]
-    set b [expr {$i == 11 ? "nres" : "core_mid_$i"}]
-    lappend entries [expr {$i % 2 ? [list r1_$i $b $a] : [list r1_$i $a $b]}]
+    set b [expr {$i == $r1_segments - 1 ? "nres" : "core_mid_$i"}]
+    lappend entries [expr {$i % 2 ? [list r1_$i $a $b] : [list r1_$i $b $a]}]
 }
-for {set i 0} {$i < 49} {incr i} {
+for {set i 0} {$i < $r2_segments} {incr i} {
     set a [expr {$i == 0 ? "replica_source" : "drop_mid_[expr {$i - 1}]"}]
-    set b [expr {$i == 48 ? "vin" : "drop_mid_$i"}]
-    lappend entries [expr {$i % 2 ? [list r2_$i $b $a] : [list r2_$i $a $b]}]
+    set b [expr {$i == $r2_segments - 1 ? "vin" : "drop_mid_$i"}]
+    lappend entries [expr {$i % 2 ? [list r2_$i $a $b] : [list r2_$i $b $a]}]
 }
 lappend entries [list rdummy_right vss vss]
-# Top ends: vss starts R1 at its top so that nres ends at a top head
-set flipped {}
-foreach entry $entries {
-    lassign $entry name bottom top
-    lappend flipped [list $name $top $bottom]
-}
-lappend rows [list res vss $flipped]
+lappend rows [list res vss $entries]
 
 # Start-up and power-on reset nfets, then the beta multiplier's
 set entries {{ms1 n small_n vss start vbp along} {ms3 n start_n start vgn vss}}
@@ -471,6 +471,7 @@ proc lay_rows {rows x0 bases shifts draw} {
 }
 
 # Dry run at zero bases gives the row heights and the nets of each band
+puts "gruldo_core: sizing [llength $rows] rows"
 set count [llength $rows]
 set bases [lrepeat $count 0]
 set extents [lay_rows $rows 0 $bases [lrepeat $count 0] 0]
@@ -539,6 +540,7 @@ for {set row 0} {$row < $count} {incr row} {
 
 # Trunk channel on the left, then the rows
 set x0 [expr {[llength $trunks] * $trunk_pitch + 3.0}]
+puts "gruldo_core: placing devices"
 set points {}
 set bars {}
 set tops [lmap extent [lay_rows $rows $x0 $bases $shifts 1] {lindex $extent 0}]
@@ -574,6 +576,7 @@ foreach p $points {
 }
 
 # Straps from each point to its bus
+puts "gruldo_core: strapping [llength $points] terminals"
 set spans [dict create]
 foreach p $points {
     lassign $p net band x y side
@@ -668,7 +671,7 @@ foreach net $labelled {
 
 # Save the cells and the GDS
 select top cell
-puts "gruldo_core: [llength $trunks] trunks, bbox [box values]"
+puts "gruldo_core: done, [llength $trunks] trunks"
 writeall force
 gds write gruldo_core.gds
 quit -noprompt

@@ -14,7 +14,7 @@ $(LAYOUT_DIR)/gruldo_core.gds: layout/gruldo_core.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
 	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1
-	@grep -q '^gruldo_core: ' $(LAYOUT_DIR)/magic.log || { grep -i error $(LAYOUT_DIR)/magic.log; echo "magic stopped early, see $(LAYOUT_DIR)/magic.log"; exit 1; }
+	@grep -q '^gruldo_core: done' $(LAYOUT_DIR)/magic.log || { grep -i error $(LAYOUT_DIR)/magic.log; echo "magic stopped early, see $(LAYOUT_DIR)/magic.log"; exit 1; }
 	@! grep 'problems occurred' $(LAYOUT_DIR)/magic.log
 
 # Join the core's netlists for LVS, without the estimated wire loads
