@@ -31,6 +31,9 @@ array set size {
 
 # Unit counts
 set tail_units 14
+set fold_units 10
+set bias_ratio 8
+set pull_units 8
 set cc_units 6
 set r1_segments 12
 set r2_segments 49
@@ -335,11 +338,8 @@ lappend rows [list res vss $entries]
 set entries {{ms1 n small_n vss start vbp along} {ms3 n start_n start vgn vss}}
 lappend entries {mi2 n small_n vss pordly por_b} {mi4 n por_n vss por_b por_n} {mn3 n bias_n vss vgn vbpc}
 lappend entries {mn_dummy_left n bias_n vss vss vss}
-for {set i 0} {$i < 4} {incr i} {
-    lappend entries [expr {$i % 2 ? [list mn2_$i n bias_n vbp vgn nres] : [list mn2_$i n bias_n nres vgn vbp]}]
-}
-lappend entries {mn1 n bias_n vgn vgn vss}
-for {set i 4} {$i < 8} {incr i} {
+for {set i 0} {$i < $bias_ratio} {incr i} {
+    if {$i == $bias_ratio / 2} { lappend entries {mn1 n bias_n vgn vgn vss} }
     lappend entries [expr {$i % 2 ? [list mn2_$i n bias_n vbp vgn nres] : [list mn2_$i n bias_n nres vgn vbp]}]
 }
 lappend entries {mn_dummy_right n bias_n vss vss vss}
@@ -348,9 +348,9 @@ lappend rows [list mos vss up $entries]
 # Start-up pull at the left, so that the start node stays short and in one band with its nfets
 # The start-up leg's current is tiny, and every fF on its node delays the bias.
 set entries {}
-for {set i 0} {$i < 8} {incr i} {
+for {set i 0} {$i < $pull_units} {incr i} {
     set a [expr {$i == 0 ? "start" : "pull_mid_[expr {$i - 1}]"}]
-    set b [expr {$i == 7 ? "vin" : "pull_mid_$i"}]
+    set b [expr {$i == $pull_units - 1 ? "vin" : "pull_mid_$i"}]
     lappend entries [list ms2_$i p pull $a vgn $b]
 }
 
@@ -434,7 +434,9 @@ lappend rows [list mos vss up {
 # leakage switch, so that the gate net stays short; the cascode at both ends
 set entries {{mc_0 p cascode c1 vbpc d1} {mc_1 p cascode d1 vbpc c1} {mf_dummy_left p unit vin vin vin}}
 set n 0
-foreach unit {1 1 1 1 1 2 2 2 2 2 leak 2 2 2 2 2 1 1 1 1 1} {
+set quarter [lrepeat [expr {$fold_units / 2}] 1]
+set centre [lrepeat [expr {$fold_units / 2}] 2]
+foreach unit [concat $quarter $centre leak $centre $quarter] {
     if {$unit eq "leak"} {
         lappend entries {mlk p leak gate leak_n vin}
         continue
