@@ -13,7 +13,7 @@ C {ipin.sym} -300 -740 0 0 {name=p5 lab=g1}
 C {ipin.sym} -300 -700 0 0 {name=p6 lab=vref}
 C {iopin.sym} -300 -660 0 0 {name=p7 lab=vout}
 C {opin.sym} -300 -620 0 0 {name=p8 lab=gate}
-T {Tail, 12 bias units (12 uA)} 0 -1000 0 0 0.25 0.25 {}
+T {Tail, 14 bias units (14 uA), for supply rejection at fast, cold, low supply} 0 -1000 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MT1
 W=4
 L=4
@@ -171,6 +171,32 @@ C {lab_pin.sym} 1560 -930 0 1 {name=l45 lab=vin}
 C {lab_pin.sym} 1520 -900 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 1560 -870 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 1560 -900 0 1 {name=l48 lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -900 0 0 {name=MT13
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 -930 0 1 {name=l171 lab=vin}
+C {lab_pin.sym} 1660 -900 0 0 {name=l172 lab=vbp}
+C {lab_pin.sym} 1700 -870 0 1 {name=l173 lab=tail}
+C {lab_pin.sym} 1700 -900 0 1 {name=l174 lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 -900 0 0 {name=MT14
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1840 -930 0 1 {name=l175 lab=vin}
+C {lab_pin.sym} 1800 -900 0 0 {name=l176 lab=vbp}
+C {lab_pin.sym} 1840 -870 0 1 {name=l177 lab=tail}
+C {lab_pin.sym} 1840 -900 0 1 {name=l178 lab=vin}
 T {Input pair} 0 -780 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -700 0 0 {name=M1
 W=40
@@ -476,11 +502,11 @@ C {lab_pin.sym} 1280 -330 0 1 {name=l137 lab=vin}
 C {lab_pin.sym} 1240 -300 0 0 {name=l138 lab=vbp}
 C {lab_pin.sym} 1280 -270 0 1 {name=l139 lab=gate}
 C {lab_pin.sym} 1280 -300 0 1 {name=l140 lab=vin}
-T {Split-length mirror. Upper halves W/L four times the lower, so most of the current injected at a split node reaches the top} 0 -180 0 0 0.25 0.25 {}
+T {Split-length mirror. Upper halves W/L 15 times the lower, so most of the current injected at a split node reaches the top. L=4, not 5, halves the gate charge that a load step must move} 0 -180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MU1
-W=20
-L=5
-nf=1
+W=60
+L=4
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -490,11 +516,11 @@ C {lab_pin.sym} 20 -130 0 1 {name=l141 lab=d1}
 C {lab_pin.sym} -20 -100 0 0 {name=l142 lab=d1}
 C {lab_pin.sym} 20 -70 0 1 {name=l143 lab=s1}
 C {lab_pin.sym} 20 -100 0 1 {name=l144 lab=vss}
-T {upper, 100 um2} 60 -110 0 0 0.25 0.25 {}
+T {upper, 240 um2, three 20 um fingers} 60 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MU2
-W=20
-L=5
-nf=1
+W=60
+L=4
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -504,7 +530,7 @@ C {lab_pin.sym} 320 -130 0 1 {name=l145 lab=gate}
 C {lab_pin.sym} 280 -100 0 0 {name=l146 lab=d1}
 C {lab_pin.sym} 320 -70 0 1 {name=l147 lab=s2}
 C {lab_pin.sym} 320 -100 0 1 {name=l148 lab=vss}
-T {upper, 100 um2} 360 -110 0 0 0.25 0.25 {}
+T {upper, matched to MU1} 360 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=ML1
 W=10
 L=10
@@ -534,10 +560,10 @@ C {lab_pin.sym} 320 90 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 320 60 0 1 {name=l156 lab=vss}
 T {lower, 100 um2} 360 50 0 0 0.25 0.25 {}
 T {Indirect compensation into the output-side split node} 700 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -80 0 0 {name=CC[3:0] W=18.5 L=18.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -80 0 0 {name=CC[5:0] W=18.5 L=18.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 750 -110 0 0 {name=l157 lab=vout}
 C {lab_pin.sym} 750 -50 0 0 {name=l158 lab=s2}
-T {2.8 pF in four 18.5 um units: crossover near 2 MHz, and each unit within the 30 um that Magic draws} 790 -90 0 0 0.25 0.25 {}
+T {4.2 pF in six 18.5 um units: phase margin at fast hot light load and a faster pull on gate in a load step. Each unit within the 30 um that Magic draws} 790 -90 0 0 0.25 0.25 {}
 T {Wire estimates} 700 140 0 0 0.25 0.25 {}
 C {capa.sym} 700 220 0 0 {name=Cw1 value=10f}
 C {lab_pin.sym} 700 190 0 0 {name=l159 lab=tail}

@@ -393,6 +393,21 @@ C {lab_pin.sym} -20 -80 0 0 {name=l110 lab=leak_n}
 C {lab_pin.sym} 20 -50 0 1 {name=l111 lab=gate}
 C {lab_pin.sym} 20 -80 0 1 {name=l112 lab=vin}
 T {outdrives the 10 uA that the amplifier can sink} 60 -90 0 0 0.25 0.25 {}
+T {Offset mode: sink on vout} 1000 -160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -80 0 0 {name=MSINK
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -110 0 1 {name=l119 lab=vout}
+C {lab_pin.sym} 980 -80 0 0 {name=l120 lab=offset_en}
+C {lab_pin.sym} 1020 -50 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 1020 -80 0 1 {name=l122 lab=vss}
+T {about 0.2 mA from the enable level. With vout at vref the pass device leaks at 100 C, and this load keeps gate off vin, so the output-side fold source stays saturated} 1060 -90 0 0 0.25 0.25 {}
 T {Wire estimates} 600 -160 0 0 0.25 0.25 {}
 C {capa.sym} 600 -60 0 0 {name=Cw1 value=10f}
 C {lab_pin.sym} 600 -90 0 0 {name=l113 lab=g1}
