@@ -6,7 +6,7 @@ array set size {
     unit       {4 4}
     pair       {10 1.5}
     tap_dummy  {7 1.5}
-    mirror_up  {30 4}
+    mirror_up  {15 4}
     sink       {2 1}
     mirror_low {5 10}
     cascode    {10 1}
@@ -104,13 +104,16 @@ proc place {name device params x y} {
 
 # MOS geometry from the kit generator, relative to the device centre
 # The offsets were read from the generator's output for this kit; DRC and LVS fail if it changes.
-proc mos_geometry {kind w l} {
+# Two fingers share the drain stripe at the centre, with a gate pad over each finger.
+proc mos_geometry {kind w l fingers} {
     set pad [expr {$kind eq "n" ? 0.275 : 0.32}]
     set ring [expr {$kind eq "n" ? 0.70 : 0.745}]
+    set outer [expr {$fingers == 2 ? $l + 0.29 : $l / 2 + 0.145}]
     return [dict create \
-        stripe [expr {$l / 2 + 0.145}] \
+        stripe $outer \
+        finger [expr {$fingers == 2 ? $l / 2 + 0.145 : 0}] \
         pad [expr {$w / 2 + $pad}] \
-        ring_x [expr {$l / 2 + 0.80}] \
+        ring_x [expr {$outer + 0.655}] \
         ring_in [expr {$w / 2 + $ring}] \
         ring_out [expr {$w / 2 + $ring + 0.17}]]
 }
@@ -122,9 +125,10 @@ proc point {net band x y side} {
 }
 
 # Place one MOS row, its body ties and jumpers
-# Each entry is {name kind size left gate right ?along?}; kind n, p or lvt.
+# Each entry is {name kind size left gate right ?flag?}; kind n, p or lvt.
 # Source and drain straps run to the band on side sd, gates to the other, or
-# along with them for a long device that has room between its straps.
+# along with them (flag along) for a long device that has room between its straps.
+# Flag double draws two fingers with left on both outer stripes and right at the centre.
 proc mos_row {row x0 base body sd entries draw} {
     global bars
     set device(n) sky130_fd_pr__nfet_01v8
@@ -138,9 +142,10 @@ proc mos_row {row x0 base body sd entries draw} {
     set sd_band [expr {$sd eq "down" ? $row - 1 : $row}]
     set first 1
     foreach entry $entries {
-        lassign $entry name kind key left gate right along
+        lassign $entry name kind key left gate right flag
         lassign [sizes $key] w l
-        set geo [mos_geometry [expr {$kind eq "n" ? "n" : "p"}] $w $l]
+        set fingers [expr {$flag eq "double" ? 2 : 1}]
+        set geo [mos_geometry [expr {$kind eq "n" ? "n" : "p"}] $w $l $fingers]
         set half [dict get $geo ring_x]
         # Neighbours of one width share a ring side, others keep apart
         if {$first} {
@@ -158,7 +163,7 @@ proc mos_row {row x0 base body sd entries draw} {
         set top [expr {max($top, $y + [dict get $geo ring_out])}]
         set stripe [dict get $geo stripe]
         if {$draw} {
-            place $name $device($kind) [list w $w l $l nf 1 viagb 100] $x $y
+            place $name $device($kind) [list w $w l $l nf $fingers viagb 100] $x $y
 
             # Grow short gates' contact pads outwards to the minimum metal 1 area
             if {$l < 0.3} {
@@ -172,9 +177,12 @@ proc mos_row {row x0 base body sd entries draw} {
         }
 
         # Tie body terminals to the ring in local interconnect
-        foreach {net side} [list $left -1 $right 1] {
+        set outer_right [expr {$fingers == 2 ? $left : $right}]
+        set stripes [list $left -1 $outer_right 1]
+        if {$fingers == 2} { lappend stripes $right 0 }
+        foreach {net side} $stripes {
             set xs [expr {$x + $side * $stripe}]
-            if {$net eq $body} {
+            if {$net eq $body && $side != 0} {
                 if {$draw} {
                     set x_ring [expr {$x + $side * ($half - 0.085)}]
                     rect locali [expr {min($xs, $x_ring)}] [expr {$y - min(0.3, $w / 2 - 0.05)}] \
@@ -197,13 +205,13 @@ proc mos_row {row x0 base body sd entries draw} {
             if {$draw} { via via1 $xs $yv }
             point $net $sd_band $xs $yv $sd
         }
-        set previous [list $right [expr {$x + $stripe}]]
-        if {$right eq $body} { set previous {} }
+        set previous [list $outer_right [expr {$x + $stripe}]]
+        if {$outer_right eq $body} { set previous {} }
 
         # Gate to its band, or to the ring when it is the body
         set gate_side [expr {$sd eq "down" ? 1 : -1}]
         set band $gate_band
-        if {$along eq "along"} {
+        if {$flag eq "along"} {
             set gate_side [expr {-$gate_side}]
             set band $sd_band
         }
@@ -214,7 +222,13 @@ proc mos_row {row x0 base body sd entries draw} {
                     [expr {$x + 0.085}] [expr {max($yp, $y + $gate_side * ([dict get $geo ring_in] + 0.085))}]
             }
         } else {
-            if {$draw} { via via1 $x $yp 0.17 0.13 }
+            if {$draw} {
+                via via1 $x $yp 0.17 0.13
+                if {$fingers == 2} {
+                    set reach [dict get $geo finger]
+                    rect metal1 [expr {$x - $reach}] [expr {$yp - 0.115}] [expr {$x + $reach}] [expr {$yp + 0.115}]
+                }
+            }
             point $gate $band $x $yp [expr {$gate_side > 0 ? "up" : "down"}]
         }
         set x [expr {$x + $half}]
@@ -425,25 +439,27 @@ lappend rows [list mos vss down {
 # Split-length mirror, upper halves, centred under the fold sources
 lappend rows [list mos vss up {
     {mu_dummy_left n mirror_up vss vss vss}
-    {mu1_0 n mirror_up s1 d1 d1} {mu2_0 n mirror_up s2 d1 gate}
-    {mu2_1 n mirror_up gate d1 s2} {mu1_1 n mirror_up d1 d1 s1}
+    {mu1_0 n mirror_up s1 d1 d1 double} {mu2_0 n mirror_up s2 d1 gate double}
+    {mu2_1 n mirror_up s2 d1 gate double} {mu1_1 n mirror_up s1 d1 d1 double}
     {mu_dummy_right n mirror_up vss vss vss}
 } centred]
 
 # Fold sources in common centroid, the output side clustered at the centre with the
 # leakage switch, so that the gate net stays short; the cascode at both ends
 set entries {{mc_0 p cascode c1 vbpc d1} {mc_1 p cascode d1 vbpc c1} {mf_dummy_left p unit vin vin vin}}
+# The output side is drawn in pairs of fingers around a shared drain, which keeps gate off the rings.
 set n 0
 set quarter [lrepeat [expr {$fold_units / 2}] 1]
-set centre [lrepeat [expr {$fold_units / 2}] 2]
-foreach unit [concat $quarter $centre leak $centre $quarter] {
-    if {$unit eq "leak"} {
-        lappend entries {mlk p leak gate leak_n vin}
-        continue
-    }
-    set drain [expr {$unit == 1 ? "c1" : "gate"}]
-    lappend entries [expr {$n % 2 ? [list mf${unit}_$n p unit $drain vbp vin] : [list mf${unit}_$n p unit vin vbp $drain]}]
+set pairs [lrepeat [expr {$fold_units / 4}] double]
+set single [lrepeat [expr {$fold_units / 2 % 2}] 2]
+foreach unit [concat $quarter $pairs $single leak $single $pairs $quarter] {
     incr n
+    switch $unit {
+        leak { lappend entries {mlk p leak gate leak_n vin} }
+        double { lappend entries [list mf2_$n p unit vin vbp gate double] }
+        2 { lappend entries [expr {$n < $fold_units ? [list mf2_$n p unit vin vbp gate] : [list mf2_$n p unit gate vbp vin]}] }
+        1 { lappend entries [expr {$n % 2 ? [list mf1_$n p unit c1 vbp vin] : [list mf1_$n p unit vin vbp c1]}] }
+    }
 }
 lappend entries {mf_dummy_right p unit vin vin vin} {mc_2 p cascode c1 vbpc d1} {mc_3 p cascode d1 vbpc c1}
 lappend rows [list mos vin down $entries]
