@@ -330,6 +330,47 @@ C {lab_pin.sym} 1560 -410 0 1 {name=l89 lab=pg}
 C {lab_pin.sym} 1520 -380 0 0 {name=l90 lab=pg_b}
 C {lab_pin.sym} 1560 -350 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1560 -380 0 1 {name=l92 lab=vss}
+T {Hysteresis at the pair, about 25 nA from a 1/40 bias unit} 1800 -580 0 0 0.3 0.3 {}
+T {Steered into the mirror diode while pg is high and into out1 while pg is low, it sets the trips about 10 mV inside 1.00 V falling and 1.14 V rising. The taps alone trip at 1.000 V and 1.143 V, and the comparator's delay then leaves pg high with vout under 1.00 V.} 1800 -540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -460 0 0 {name=MH
+W=0.42
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -490 0 1 {name=l105 lab=vin}
+C {lab_pin.sym} 1780 -460 0 0 {name=l106 lab=vbp}
+C {lab_pin.sym} 1820 -430 0 1 {name=l107 lab=hyst}
+C {lab_pin.sym} 1820 -460 0 1 {name=l108 lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 -460 0 0 {name=MHF
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 -490 0 1 {name=l109 lab=hyst}
+C {lab_pin.sym} 1940 -460 0 0 {name=l110 lab=sel_b}
+C {lab_pin.sym} 1980 -430 0 1 {name=l111 lab=mirror}
+C {lab_pin.sym} 1980 -460 0 1 {name=l112 lab=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 -460 0 0 {name=MHR
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2140 -490 0 1 {name=l113 lab=hyst}
+C {lab_pin.sym} 2100 -460 0 0 {name=l114 lab=sel}
+C {lab_pin.sym} 2140 -430 0 1 {name=l115 lab=out1}
+C {lab_pin.sym} 2140 -460 0 1 {name=l116 lab=vin}
 T {Wire estimates} 0 -100 0 0 0.3 0.3 {}
 C {capa.sym} 40 -20 0 0 {name=Cw1 value=5f}
 C {lab_pin.sym} 40 -50 0 0 {name=l95 lab=vtap}

@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Table of the bench runs at the crossings."""
+
+import argparse
+import csv
+import math
+import os
+import sys
+import tomllib
+
+COLUMNS = ["Crossing", "Bench", "Figure", "Value", "Limit", "Status", "Command"]
+
+
+class TableError(Exception):
+    pass
+
+
+def load_rows(config, root="."):
+    """Every [[spec]] row of a configuration and of the files that it includes."""
+    rows = {}
+    seen = set()
+
+    def read(path):
+        if path in seen:
+            return
+        seen.add(path)
+        full = os.path.join(root, path)
+        try:
+            with open(full, "rb") as handle:
+                data = tomllib.load(handle)
+        except FileNotFoundError:
+            raise TableError(f"{full}: no such file") from None
+        except tomllib.TOMLDecodeError as error:
+            raise TableError(f"{full}: unreadable ({error})") from None
+        include = data.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            read(name)
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+
+    read(config)
+    return rows
+
+
+def limits_of(row, rows):
+    """Bounds of a row, or of the bounded row of the same figure where it has none."""
+    if "min" in row or "max" in row:
+        return row.get("min"), row.get("max")
+    for other in rows.values():
+        if other["figure"] == row["figure"] and ("min" in other or "max" in other):
+            return other.get("min"), other.get("max")
+    return None, None
+
+
+def read_values(path):
+    """Rows of signoff's spec/values.csv as (row, where, value, unit)."""
+    if not os.path.isfile(path):
+        raise TableError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or header[:4] != ["row", "where", "value", "unit"]:
+            raise TableError(f"{path}: header is not row,where,value,unit")
+        values = []
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) < 4:
+                raise TableError(f"{path}:{number}: {len(fields)} fields")
+            try:
+                value = float(fields[2])
+            except ValueError:
+                raise TableError(f"{path}:{number}: value {fields[2]!r} is not a number") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}:{number}: value {fields[2]} is not finite")
+            values.append((fields[0], fields[1], value, fields[3]))
+    if not values:
+        raise TableError(f"{path}: no rows")
+    return values
+
+
+def judge(value, low, high):
+    if low is None and high is None:
+        return "no limit"
+    if low is not None and value < low:
+        return "missed"
+    if high is not None and value > high:
+        return "missed"
+    return "met"
+
+
+def limit_text(low, high, unit):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g} {unit}".strip()
+    if low is not None:
+        return f"at least {low:g} {unit}".strip()
+    if high is not None:
+        return f"at most {high:g} {unit}".strip()
+    return ""
+
+
+def expected_rows(rows, bench, crossing):
+    """Rows that a run without samples must report for a bench at a crossing."""
+    return {
+        name for name, row in rows.items()
+        if row["figure"].split(".")[0] == bench and "samples" not in row
+        and crossing in row.get("corners", [crossing])
+    }
+
+
+def bench_lines(rows, runs, crossing, bench):
+    """Table lines of one run, and the problems found in it."""
+    base = os.path.join(runs, crossing, bench)
+    problems = []
+    command_path = base + ".cmd"
+    if os.path.isfile(command_path):
+        with open(command_path) as handle:
+            command = handle.read().strip()
+    else:
+        command = ""
+        problems.append(f"{command_path}: no such file")
+    try:
+        values = read_values(os.path.join(base, "spec", "values.csv"))
+    except TableError as error:
+        problems.append(str(error))
+        return [[crossing, bench, "", "", "", "no figures", command]], problems
+
+    lines = []
+    for name, where, value, unit in values:
+        row = rows.get(name)
+        if row is None:
+            problems.append(f"{crossing}/{bench}: row {name} is not in the configuration")
+            continue
+        # Rows that the specification holds at named corners only are left out
+        if crossing not in row.get("corners", [crossing]):
+            continue
+        low, high = limits_of(row, rows)
+        status = judge(value, low, high)
+        if row.get("stretch") and ("min" in row or "max" in row):
+            status += " (stretch)"
+        point = where.split(" ", 1)[1] if " " in where else ""
+        figure = f"{name} {point}".strip()
+        lines.append([crossing, bench, figure, f"{value:.4g} {unit}".strip(),
+                      limit_text(low, high, unit), status, command])
+    missing = expected_rows(rows, bench, crossing) - {name for name, *_ in values}
+    for name in sorted(missing):
+        problems.append(f"{crossing}/{bench}: row {name} has no value")
+        lines.append([crossing, bench, name, "", "", "no value", command])
+    return lines, problems
+
+
+def rst_table(lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(COLUMNS, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def format_line(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    text = [rule, format_line(COLUMNS), rule]
+    text += [format_line(line) for line in lines]
+    text.append(rule)
+    return "\n".join(text) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", required=True)
+    parser.add_argument("--runs", required=True, help="folder with CROSSING/BENCH runs")
+    parser.add_argument("--crossings", nargs="+", required=True)
+    parser.add_argument("--benches", nargs="+", required=True)
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        rows = load_rows(args.config)
+    except TableError as error:
+        print(f"crossing_table: {error}", file=sys.stderr)
+        return 1
+
+    lines = []
+    problems = []
+    for crossing in args.crossings:
+        for bench in args.benches:
+            print(f"crossing_table: reading {crossing}/{bench}", file=sys.stderr)
+            bench_rows, bench_problems = bench_lines(rows, args.runs, crossing, bench)
+            lines += bench_rows
+            problems += bench_problems
+
+    with open(args.output, "w") as handle:
+        handle.write(rst_table(lines))
+    missed = sum(1 for line in lines if line[5].startswith("missed"))
+    print(f"crossing_table: {len(lines)} figures, {missed} missed, written to {args.output}",
+          file=sys.stderr)
+    for problem in problems:
+        print(f"crossing_table: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

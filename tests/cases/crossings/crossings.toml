@@ -1,0 +1,7 @@
+include = "limits.toml"
+
+[[spec]]
+name = "output_nominal"
+figure = "dc.vout"
+unit = "V"
+stretch = true

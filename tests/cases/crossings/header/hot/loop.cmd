@@ -1,0 +1,1 @@
+signoff sim x

@@ -1,0 +1,1 @@
+signoff sim crossings.toml loop --corner cold --samples 0

@@ -1,0 +1,1 @@
+signoff sim crossings.toml step --corner cold --samples 0

@@ -1,0 +1,1 @@
+signoff sim crossings.toml dc --corner hot --samples 0
