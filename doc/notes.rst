@@ -16,7 +16,22 @@ Phase margin at 50 uA with a 240 kOhm ladder
    With the 240 kOhm ladder, the 60 kOhm tap and the gate capacitance of the pair (about 0.5 pF with the switch junctions) made a pole near 4.4 MHz, and the loop bench read 38 degrees at 50 uA. The ladder is now 120 kOhm (10 uA), which moves the tap pole to about 9 MHz and gave 46 degrees. Cc of 2.8 pF with a 12 uA tail then gave 54 degrees at 50 uA, 44 dB of rejection at 10 kHz and a crossover of 1.6 MHz, with the W=240 pass device. The ladder current is 5 uA over its budget line, and the quiescent current is 46 uA against the 60 uA limit.
 
 Loop bench against the normal-mode loop
-   ``make loop-probe`` breaks the normal-mode loop between the ladder tap and the tap switch and measures the return ratio by Middlebrook's voltage and current injection (``benches/loop_probe.sp``). At tt it gives 63.3 degrees at 50 uA (crossover 1.84 MHz) and 88.3 degrees at 5 mA (1.86 MHz). The loop bench, with the tap on its dummy, gives 53.4 and 78.1 degrees (``signoff sim signoff/gruldo.toml loop --corner tt``). It reads about 10 degrees low, so the phase_margin row errs on the safe side. On an earlier circuit (W=240 pass device), voltage injection alone agreed with the double injection within 2 degrees. The dummy was first a full copy of the input device with its channel fully inverted, which holds 1.5 times the gate capacitance of the input device in saturation. At 2/3 width it gained 2.3 degrees. The rest of the difference was not traced.
+   ``make loop-probe`` breaks the normal-mode loop between the ladder tap and the tap switch and measures the return ratio by Middlebrook's voltage and current injection (``benches/loop_probe.sp``). The loop bench drives ``atest`` in loop-gain mode with the tap on its dummy. The two first differed by about 10 degrees, for two causes of about 4.5 degrees each.
+
+   The probe took its current ratio with the wrong sign. Middlebrook's current ratio is the current from ``fb`` into the ladder over the current from ``fb`` into the tap switch, and the probe negated it, so it read high. On a linear loop with a known return ratio (one transconductor, an RC load and a 30 kOhm source), the corrected formula gives the exact return ratio and the old one read 11 degrees high at 1 MHz.
+
+   The dummy loads the tap three times as much as the input device does. The dummy (pfet_01v8_lvt, W=28, L=1.5, nf=4) has its channel inverted and tied to ``vin``, so its whole gate capacitance loads the tap. The input device's source and body sit on the tail, which follows ``g1``, so most of its gate capacitance is bootstrapped. The extra tap pole costs the loop bench about 4.5 degrees at the crossover, so the phase_margin row errs on the safe side by that much. A dummy of W=10 (nf=4) reads at most 0.6 degrees below the probe and never above it:
+
+   =======  ===============  ===============  ===============  ===============  ======================
+   Corner   Loop bench       Probe, sign as   Probe,           Loop bench,      Tap load at 2 MHz,
+            (dummy W=28)     first written    corrected        dummy W=10       normal / loop-gain
+   =======  ===============  ===============  ===============  ===============  ======================
+   tt       69.2 / 83.8      78.1 / 92.3      73.5 / 88.1      73.1 / 87.7      112 / 339 fF
+   ss_cold  74.9 / 85.4                       78.6 / 89.1      78.1 / 88.6      100 / 319 fF
+   ff_hot   63.1 / 81.5                       67.0 / 86.0      67.0 / 85.9      134 / 343 fF
+   =======  ===============  ===============  ===============  ===============  ======================
+
+   Phase margins are in degrees at 50 uA / 5 mA, from the schematic. The loop bench is ``signoff sim signoff/gruldo.toml loop --corner tt,ss_cold,ff_hot --samples 0``. The corrected probe and the normal-mode tap load are ``signoff sim signoff/crossings/gruldo_crossings.toml loop_probe`` at the same corners (``make loop-probe`` gives 73.7 / 88.1 at tt), and the dummy's load is the ``tap_dummy`` bench of that configuration with ``--at iload=50u``. The W=10 column and the probe as first written come from copies of the switch netlist and of the probe deck, which are not kept.
 
 Supply rejection at ss_cold
    With a pass device of W=240 the rejection at 10 kHz at ss_cold was 36.7 dB against 40 dB, while tt gave 44.2 dB. The loop crossover there was 1.35 MHz, only 1.9 dB below tt, so most of the loss came from the pass device. At 1.62 V, -20 C and 5 mA its gate sat at 0.39 V, near the amplifier's floor, and ripple on ``vin`` reached ``vout`` through its output conductance. These circuits were run (``signoff sim`` psrr at ss_cold and step at ff_hot):
@@ -45,6 +60,9 @@ The power-good comparator kicked the tap
 The power-on reset follows the core only on fast ramps
    ``por_n`` rises 3 to 8 us after the core current settles on the 10 us ramp. On a 1 ms ramp it rises when ``vin`` reaches 1.0 to 1.24 V, before the core has settled. The controller still sees a clean reset. A supply-level gate on the delay capacitor would fix it.
 
+The power-good comparator tripped on the wrong side of its thresholds
+   With the ladder taps alone, the comparator fell at 0.998 to 0.999 V and rose at 1.1435 to 1.1439 V, from ``vout`` swept at 1 mV/us at tt, ss_cold and ff_hot. On a dip of ``vin`` to 1.2 V at 5 mA, ``vout`` sat at 0.9995 V, and ``pg`` stayed high for 3.8 us with ``vout`` under 1.00 V (0.9951 V at its lowest). The comparator now steers about 25 nA (pfet_01v8, W=0.42, L=16, from ``vbp``) into its mirror diode while ``pg`` is high and into ``out1`` while ``pg`` is low. It falls at 1.010 to 1.014 V and rises at 1.126 to 1.130 V (``signoff sim signoff/crossings/gruldo_crossings.toml pg_trip --corner tt,ss_cold,ff_hot --samples 0``). On the same dip with the same amplifier, ``pg`` now falls 1.15 us after the mid-point of the ``vin`` edge, where it fell after 4.35 us, and it is high with ``vout`` under 1.00 V for 0.61 us instead of 3.8 us. What remains is the comparator's delay, because ``vout`` falls from 1.04 V to 0.997 V in 0.12 us on that edge. The mismatch of the trips has not been run.
+
 Testbenches
 -----------
 
@@ -63,5 +81,85 @@ The dc bench caught the power-on reset
 A fixed current sink at power-up
    The start-up bench first drew 50 uA from time zero, which held ``vout`` at -0.77 V at 0 V supply, and the ``pg`` check counted a 0 V ``pg`` as high at a 0 V supply. The load now ramps with the supply, and ``pg`` counts as high only above half of ``vin`` and above 0.4 V.
 
+Trapezoidal ringing flipped the controller at reset release
+   Once Cc was split into units, the start-up bench at tt settled with ``vout`` at 0.6 V and ``pg`` low. ``offset_en`` and ``loop_en`` both rose at 15.5 us, in the one 10 ns step in which ``por_n`` released the asynchronous reset, with ``tck`` held low. The mode flip-flops can't reach that state by any clock edge from reset, and the node voltages alternated in sign from one step to the next, which is trapezoidal ringing. The same deck run without signoff's start-up file passed, so the outcome turned on round-off. Every transient bench now sets ``.options trtol=1``, as the offset bench already did, and the start-up bench gives 11.3 us and 15.5 us at tt (``signoff sim signoff/gruldo.toml startup --corner tt``) in about the same run time.
+
 Comparisons in ngspice scripts
    ``let x = a > b`` writes to a file in ngspice's control language rather than comparing. The benches use ``gt`` and ``lt``.
+
+Core layout
+-----------
+
+Figures in this section are from the extracted core (``signoff run signoff/core.toml`` or ``signoff extract signoff/core.toml``).
+
+Vias landed on the device centres
+   The kit's sizes were written as whole numbers (W=1), and Tcl divided them as integers, so a half width of 1/2 became 0. Source, drain and gate vias then merged, and Magic wrote the GDS with "no room for contacts". Every size is now read as a real number.
+
+Metal painted over a via cut it
+   In Magic, a strap painted after a via replaces part of the contact, which left vias too small to hold a cut. The script now queues every via and paints them after all the metal.
+
+Shared guard rings of unequal devices broke licon spacing
+   Two devices of different width that overlap their rings place their ring contacts out of step (licon.2, 62 errors). Rings are now shared only between devices of one width. Other neighbours keep 0.4 um apart, and the row's n-well is painted as one box.
+
+The generator's gate pads on short devices are below the minimum metal 1 area
+   At L=0.15 the kit draws 0.29 by 0.23 um gate pads (m1.6, 0.083 um2). The script grows both pads outwards to 0.3 um.
+
+MIM plate straps sat too close to the bottom plate
+   Metal 3 within 1.2 um of a bottom plate fails capm.2b_a and capm.11. The plate straps now change layers 3.5 um below each capacitor.
+
+Vias lost their metal 2 enclosure
+   Rounding the via edges to the grid gave 0.315 um of metal 2 where 0.32 um was needed (m2.5). The via centre is snapped to the grid first, and vias are 0.34 um long.
+
+Two straps of one net touched on a bus
+   Straps that reach one bus from both sides 0.36 um apart broke metal 1 and metal 2 spacing. Straps closer than 0.6 um now share one bridged via.
+
+The start-up leg was slowed by its own wiring
+   The first cut gave a bias_ready of 18.1 us at ss_cold, against 14.9 us for the schematic in the same bench. With the extracted capacitance removed the bench read 14.9 us again, and removing only the start node's 35 fF gave 15.2 us. The start-up leg's current is tiny, so every fF on that node delays the bias. The pull chain now sits beside the start-up nfets, so the node stays in one band at 5 fF, and ss_cold reads 16.1 us.
+
+The gate net read 35 fF against 15 fF
+   The gate bus ran the length of the interleaved fold-source row, beside the c1 and d1 buses. Keeping the bus 2 um clear of its neighbours gave 29 fF. Clustering the output-side fold sources at the centre (a common-centroid split, AAAAA BBBBB leak BBBBB AAAAA) and centring the upper mirror under them gave 28 fF. What remained was mostly drain stripes beside guard rings, so the output-side fold sources and the upper mirror halves are now drawn as finger pairs around one shared drain, and the net reads 20 fF.
+
+Supply ramp and dip
+-------------------
+
+These runs are from the schematic at tt and are kept outside CI. ``make supply-ramp`` starts the regulator on a supply ramp of 1 ms from 0 V with a 24 kOhm load, because a current sink would pull ``vout`` below ground while the pass device is off. ``make supply-dip`` powers up on the 10 us ramp, then takes ``vin`` from 1.8 V to 1.2 V in 1 us, holds it for 20 us and brings it back in 1 us, at 50 uA and at 5 mA. Times in the dip are from the mid-point of each ``vin`` edge.
+
+===========================================  ==============  ==============  ==============
+Figure                                       Ramp            Dip, 50 uA      Dip, 5 mA
+===========================================  ==============  ==============  ==============
+``por_n`` rises                              626.8 us,       stays high      stays high
+                                             ``vin`` 1.128 V
+``pg`` rises                                 626.8 us,       stays high      stays high
+                                             ``vout`` 1.126 V
+``vout`` within 24 mV of 1.200 V             680.6 us,       at once         after 0.01 us
+                                             ``vin`` 1.225 V
+``vout`` lowest in the dip                                   1.171 V         1.001 V
+``vout`` highest after the dip                               1.207 V         1.224 V
+``vout`` at the end                          1.198 V         1.198 V         1.197 V
+``pg`` high with ``vout`` under 1.00 V       never           never           never
+===========================================  ==============  ==============  ==============
+
+``vout`` stays under 0.37 V until ``vin`` reaches 1.117 V (620.8 us), where the bias starts and ``vout`` jumps to follow ``vin`` through the pass device. ``por_n`` rises 6 us later, with the core tracking ``vin`` in dropout, and ``pg`` rises with it because ``vout`` is already above the rising trip. The controller sees a clean reset. At 5 mA in the dip the pass device drops 0.18 V, ``vout`` sits at 1.017 V above the comparator's falling trip, and ``pg`` stays high.
+
+The slow ramp first held ``vout`` below ground
+   With the start-up bench's load (a current that ramps with the supply), ``vout`` reached -0.2 V while ``vin`` was 0.36 V, because nothing sources current before the pass device turns on. The ramp bench uses a 24 kOhm resistor instead.
+
+The supply dip bench flipped the controller into two test modes
+   Without ``.options trtol=1``, ``offset_en`` and ``loop_en`` both rose as ``por_n`` released at 15.5 us, and ``vout`` settled at 0.6 V. The circuit has no clock edge there. The 10 ns trapezoidal steps rang around the reset release and flipped the latches, as in the other transient benches, and the same option holds them.
+
+Crossings
+---------
+
+Every block's shortest bench runs once at the crossings below, outside CI, by ``make crossings``. It writes ``build/crossings/table.rst`` from each run's ``spec/values.csv``, with the command that made each figure. The corners are in ``signoff/crossings/gruldo_crossings.toml``, which includes the project's configuration and adds only its own corners, one nominal output row and its own benches.
+
+==================  =======  =====  ======  =================
+Crossing            Process  vin    Temp    Resistors and caps
+==================  =======  =====  ======  =================
+ss_cold_low_rc      ss       1.62   -20 C   low
+ss_hot_low_supply   ss       1.62   100 C   high
+ff_hot_low_supply   ff       1.62   100 C   low
+ff_hot_high_rc      ff       1.98   100 C   high
+ff_cold_low_supply  ff       1.62   -20 C   low
+==================  =======  =====  ======  =================
+
+On the schematic without mismatch, every row is met at every crossing. The closest figures are a phase margin of 62.2 degrees at ff_hot_low_supply and 50 uA (loop bench, dummy W=28), an undershoot of 119.9 mV at ff_hot_high_rc, a supply rejection of 42.2 dB at 10 kHz at ss_cold_low_rc, and 20.1 dB at 1 MHz (stretch) at ss_hot_low_supply.
