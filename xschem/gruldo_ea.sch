@@ -502,7 +502,7 @@ C {lab_pin.sym} 1280 -330 0 1 {name=l137 lab=vin}
 C {lab_pin.sym} 1240 -300 0 0 {name=l138 lab=vbp}
 C {lab_pin.sym} 1280 -270 0 1 {name=l139 lab=gate}
 C {lab_pin.sym} 1280 -300 0 1 {name=l140 lab=vin}
-T {Split-length mirror. Upper halves W/L 15 times the lower, so most of the current injected at a split node reaches the top. L=4, not 5, halves the gate charge that a load step must move} 0 -180 0 0 0.25 0.25 {}
+T {Split-length mirror. Upper halves W/L 15 times the lower, so most of the current injected at a split node, Cc current in a load step included, reaches the top. Raised from W/L 4 for undershoot and supply rejection} 0 -180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MU1
 W=60
 L=4
