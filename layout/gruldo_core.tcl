@@ -5,7 +5,7 @@
 array set size {
     unit       {4 4}
     pair       {10 1.5}
-    tap_dummy  {7 1.5}
+    tap_dummy  {2.5 1.5}
     mirror_up  {15 4}
     sink       {2 1}
     mirror_low {5 10}

@@ -365,7 +365,7 @@ C {lab_pin.sym} 1220 -250 0 1 {name=l103 lab=g1_dummy}
 C {lab_pin.sym} 1220 -280 0 1 {name=l104 lab=vin}
 T {junctions of the atest switch, held off} 1260 -290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -280 0 0 {name=MDUM
-W=28
+W=10
 L=1.5
 nf=4
 mult=1
@@ -377,7 +377,7 @@ C {lab_pin.sym} 1520 -310 0 1 {name=l105 lab=vin}
 C {lab_pin.sym} 1480 -280 0 0 {name=l106 lab=g1_dummy}
 C {lab_pin.sym} 1520 -250 0 1 {name=l107 lab=vin}
 C {lab_pin.sym} 1520 -280 0 1 {name=l108 lab=vin}
-T {M1 at 2/3 width. Its channel is fully inverted, so it matches the gate capacitance of M1 in saturation} 1560 -290 0 0 0.25 0.25 {}
+T {M1 at 1/4 width. Its channel is inverted and tied to vin, while the tail bootstraps most of M1's gate, so this width gives the tap the load that M1 gives it at the crossover} 1560 -290 0 0 0.25 0.25 {}
 T {Leakage mode: pass device off} 0 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MLK
 W=2
