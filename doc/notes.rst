@@ -20,7 +20,7 @@ Loop bench against the normal-mode loop
 
    The probe took its current ratio with the wrong sign. Middlebrook's current ratio is the current from ``fb`` into the ladder over the current from ``fb`` into the tap switch, and the probe negated it, so it read high. On a linear loop with a known return ratio (one transconductor, an RC load and a 30 kOhm source), the corrected formula gives the exact return ratio and the old one read 11 degrees high at 1 MHz.
 
-   The dummy loads the tap three times as much as the input device does. The dummy (pfet_01v8_lvt, W=28, L=1.5, nf=4) has its channel inverted and tied to ``vin``, so its whole gate capacitance loads the tap. The input device's source and body sit on the tail, which follows ``g1``, so most of its gate capacitance is bootstrapped. The extra tap pole costs the loop bench about 4.5 degrees at the crossover, so the phase_margin row errs on the safe side by that much. A dummy of W=10 (nf=4) reads at most 0.6 degrees below the probe and never above it:
+   The dummy loads the tap three times as much as the input device does. The dummy (pfet_01v8_lvt, W=28, L=1.5, nf=4) has its channel inverted and tied to ``vin``, so its whole gate capacitance loads the tap. The input device's source and body sit on the tail, which follows ``g1``, so most of its gate capacitance is bootstrapped. The extra tap pole costs the loop bench about 4.5 degrees at the crossover, so the phase_margin row errs on the safe side by that much. A dummy of W=10 (nf=4) reads at most 0.6 degrees below the probe and never above it, and the switch cell now holds that dummy:
 
    =======  ===============  ===============  ===============  ===============  ======================
    Corner   Loop bench       Probe, sign as   Probe,           Loop bench,      Tap load at 2 MHz,
@@ -46,7 +46,39 @@ Supply rejection at ss_cold
    W=400, 0.4 pF                             40.5 dB             148.3 mV
    ========================================  ==================  ======================
 
-   The last circuit is the one kept, and CI meets both rows with it at every corner. The margins are small (0.5 dB and 1.7 mV), and the phase margin at ff_hot and 50 uA is 47.8 degrees. A lower amplifier floor, so that the gate can sit lower at ss_cold, would buy rejection without gate charge.
+   The W=400 pass device and the 0.4 pF damping capacitor were kept. The margins were small (0.5 dB and 1.7 mV), and the phase margin at ff_hot and 50 uA was 47.8 degrees, which the next entries widen.
+
+Undershoot at fast, low supply, high passives
+   The undershoot was 152.8 mV at ff with resistors and capacitors high, 1.62 V and 100 C, and 148.3 mV at ff_hot. The gate falls about 0.46 V on the step, and it is pulled down only by the current that Cc draws from the output-side split node, which reaches the gate through the upper mirror half. Six Cc units (4.2 pF) and upper halves of W=60, L=4 (W/L 15, where 20/5 gave 4) pass more of that current to the gate sooner. On the schematic the undershoot is now 122.7 mV at that crossing, which CI keeps as its corner ff_low_supply, and 114.8 mV at ff_hot (``signoff sim signoff/gruldo.toml step --corner ff_low_supply --samples 0 --schematic``).
+
+Supply rejection at 10 kHz was set by the first stage
+   Rejection was 40.25 dB at ff, 1.62 V, -20 C and 40.5 dB at ss_cold, and it stayed at 40.46 dB at ss_cold when Cc went from four to six units, so the loop crossover did not set it. The wider upper halves and a 14-unit tail raise the first stage's gain and give 43.7 dB and 44.4 dB on the schematic. The two tail units cost 2 uA, and the quiescent current is 48.0 uA at tt.
+
+Phase margin at fast hot and light load
+   It was 47.8 degrees at ff_hot and 50 uA. Six Cc units lower the crossover from 2.1 MHz to 1.9 MHz, and the loop bench gives 63.1 degrees on the schematic with the dummy of W=28.
+
+Attempts on the margins
+   The targets before drawing were an undershoot of at most 140 mV, 42 dB of rejection at 10 kHz, 50 degrees of phase margin and 20 mV of output error at every CI corner and crossing, with the quiescent current under 60 uA at tt. Each column is one condition of the first circuit's weakest figure: undershoot at ff_low_supply, rejection at ss_cold and phase margin at ff_hot and 50 uA. These runs used signoff's own decks with edited sizes, run in ngspice (schematic, no mismatch).
+
+   ==========================================  ==========  ========  ========
+   Circuit                                     Undershoot  psrr_10k  PM
+   ==========================================  ==========  ========  ========
+   First circuit                               152.4 mV    40.46 dB  48.0 deg
+   Cc 5 units                                  145.4 mV    40.46 dB  58.2 deg
+   Cc 6 units                                  139.8 mV    40.46 dB  66.2 deg
+   Damping capacitor 10 um                     146.1 mV    40.53 dB  48.3 deg
+   Pass device W=480                           159.5 mV    40.91 dB  48.1 deg
+   Upper halves 40/5                           147.8 mV    42.56 dB  47.0 deg
+   Tail of 16 units                            151.2 mV    42.22 dB  39.0 deg
+   Cc 6, upper halves 40/4                     119.0 mV    42.48 dB  67.6 deg
+   Cc 6, upper halves 60/4                     120.9 mV    43.36 dB  66.4 deg
+   Cc 6, upper halves 40/4, tail 14            118.6 mV    43.48 dB  64.2 deg
+   ==========================================  ==========  ========  ========
+
+   The third attempt ran step, psrr and loop at all four CI corners and three crossings. Upper halves of 40/4 left 42.7 dB (tail 12) and 42.95 dB (tail 14) at ff, 1.62 V, -20 C, so upper halves of 60/4 with a 14-unit tail were kept. Every target is then met on the schematic but the output error at ss_cold, which reads 21.2 mV against 20 mV (1.1788 V at 5 mA, mean less 3 sigma of 30 samples, ``signoff sim signoff/gruldo.toml dc --corner ss_cold --samples 30``). The first circuit read 20.3 mV there, upper halves of 40/5 21.7 mV, upper halves of 20/5 with a 14-unit tail 23.0 mV, and lower halves of W=L=14 21.3 mV at a cost of 4 degrees. The best figure, 21.2 mV, stands against the target. The row's own limit of 1.176 V is met. Note that a new unit changes the mismatch draw of every later device, so about 13% of the difference in sigma between these circuits is sampling noise.
+
+Offset mode lost its gain at fast hot
+   The offset-mode reading was 11.6 mV off the normal-mode offset at ff_hot. With ``vout`` at ``vref`` the pass device has 1.38 V across it and leaks, so to carry only 55 uA its gate sat 0.18 V under ``vin``, where the output-side fold source leaves saturation. An nfet of W=2, L=1 from ``vout`` to ``vss``, gated by ``offset_en``, now sinks about 0.2 mA in offset mode and keeps the gate near its normal-mode level. Widths of 0.5, 1, 1.5, 2 and 4 um gave 2.71, 0.90, 0.10, 0.34 and 1.10 mV at ff_hot, and 2 um was kept because the error rises steeply below 1.5 um. The project's row offset_mode_corners holds the offset bench to 1 mV at every corner.
 
 Amplifier and bias
 ------------------
@@ -83,6 +115,9 @@ A fixed current sink at power-up
 
 Trapezoidal ringing flipped the controller at reset release
    Once Cc was split into units, the start-up bench at tt settled with ``vout`` at 0.6 V and ``pg`` low. ``offset_en`` and ``loop_en`` both rose at 15.5 us, in the one 10 ns step in which ``por_n`` released the asynchronous reset, with ``tck`` held low. The mode flip-flops can't reach that state by any clock edge from reset, and the node voltages alternated in sign from one step to the next, which is trapezoidal ringing. The same deck run without signoff's start-up file passed, so the outcome turned on round-off. Every transient bench now sets ``.options trtol=1``, as the offset bench already did, and the start-up bench gives 11.3 us and 15.5 us at tt (``signoff sim signoff/gruldo.toml startup --corner tt``) in about the same run time.
+
+The Cc fault no longer reached the benches
+   Once the whole regulator simulated the extracted core, the planted fault cc_on_gate (Cc wired to the gate in the amplifier's schematic) changed nothing that its benches simulate, and the undershoot stayed within its limit at every corner. It is now a fault of ``signoff/core.toml``, where the core's LVS catches it. Two slips in the pass cell were tried on the step bench first and were not caught: the damping capacitor returned to ``vss`` (143.1 mV at ff_low_supply) and the damping capacitor on the gate without its resistor (130.6 mV at ff_low_supply, 99.6 mV at tt). With six Cc units the local loop no longer needs the damping network to settle, which has not been followed up. The whole regulator's circuit fault is now ladder_tap_slip, the bottom of the ladder hung from the rise tap, which the settled error catches at every corner (32.5 to 34.2 mV).
 
 Comparisons in ngspice scripts
    ``let x = a > b`` writes to a file in ngspice's control language rather than comparing. The benches use ``gt`` and ``lt``.
