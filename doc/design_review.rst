@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had not written it. They worked concrete cases through it by hand and with small numeric models, and reported only faults they could show. Each fault below was fixed in the plan, and the table gives the run or row that now covers it. A second reading of the plan found the last case. Figures are from the schematic.
+The plan was reviewed before design work by reviewers who had not written it. They worked concrete cases through it by hand and with small numeric models, and reported only faults they could show. Each fault below was fixed in the plan, and the table gives the run or row that now covers it. A second reading of the plan found the last case. Figures in this first table are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had not written it. Th
      - In loop-gain mode the tap no longer drives ``g1``, so the tap pole goes missing and the bench reads 4 to 12 degrees high.
      - serious
      - The tap moves onto a dummy copy of ``g1``.
-     - Row phase_margin. The comparison with a probe in the normal-mode loop is in the design notes: the bench reads about 10 degrees low at tt.
+     - Row phase_margin. The comparison with a probe in the normal-mode loop is in the design notes. With the dummy sized to the input device's load the bench reads within 0.6 degrees below the probe.
    * - 8
      - 180 dc runs from a full power-up, and faults judged on output_error, take CI to 32 to 61 minutes.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had not written it. Th
      - A 1 MHz crossover gives exactly 40 dB at 10 kHz at ss_cold, and the passive spread moves the crossover by 1.5 to 2 times.
      - minor
      - Crossover of 2 MHz or more at ss_cold, 4 MHz or less at ff_hot.
-     - Rows phase_margin and psrr_10k. The crossover at 5 mA is 1.61 MHz at ss_cold and 2.48 MHz at ff_hot, so the ss_cold target is missed while both rows are met.
+     - Rows phase_margin and psrr_10k. With six Cc units the crossover at 5 mA is 1.30 MHz at ss_cold and 1.99 MHz at ff_hot on the extracted core, so the 2 MHz target at ss_cold is missed, while rejection at 10 kHz is 44.5 dB there because the first stage's gain was raised instead (finding 15).
    * - 10
      - Start-up times were counted from the end of the ramp, while the rows count from its start.
      - minor
@@ -74,3 +74,98 @@ The plan was reviewed before design work by reviewers who had not written it. Th
      - The project's rows pg_start_gated, pg_offset_low and pg_through_steps at every corner. The controller's Icarus benches, not built yet, must drive ``pg`` low and check that a key is refused.
 
 Checked and holding in the plan: loop and Cc polarity, the amplifier's highest output against the gate's light-load level, line regulation, offset-mode accuracy against switch resistance and the meter's load, start-up overshoot on a 10 us ramp, the quiescent current at tt, and soft restarts from the leakage and offset modes.
+
+Review of the first circuit and of the layout plan
+--------------------------------------------------
+
+The first circuit was then read as netlists and waveforms and run at crossings beyond the three CI corners, and the plan's sections on the core layout, the model and the controller's verification were read against the kit's Magic and netgen set-up. The cases below came out of that reading. Figures marked extracted come from ``signoff run signoff/gruldo.toml`` on the extracted core, the others from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With ff transistors, resistors and capacitors high, 1.62 V and 100 C, the undershoot was 152.8 mV, and 148.3 mV at ff_hot.
+     - serious
+     - Cc of six 18.5 um units (4.2 pF) and upper mirror halves of W=60, L=4, which carry more of Cc's current to the gate during a step.
+     - The corner ff_low_supply of ``signoff/gruldo.toml``, at which every row runs. Undershoot 122.4 mV there (extracted).
+   * - 14
+     - At ff_hot the offset-mode reading was 11.6 mV off the normal-mode offset. With ``vout`` at 0.6 V the pass device leaks, its gate sat 0.18 V under ``vin``, and the output-side fold source left saturation.
+     - serious
+     - An nfet (W=2, L=1) from ``vout`` to ``vss``, gated by ``offset_en``, sinks about 0.2 mA in offset mode and holds the gate near its normal level.
+     - The project's row offset_mode_corners at every corner, 0.37 mV at worst (extracted). The locked row offset_mode keeps its 30 samples at tt.
+   * - 15
+     - Margins too thin for extraction: 40.25 dB of rejection at ff, 1.62 V, -20 C, 40.5 dB at ss_cold, and 47.8 degrees at ff_hot and 50 uA.
+     - serious
+     - A 14-unit tail and the wider upper halves raise the first stage's gain, and the larger Cc lowers the crossover. The design targets and their figures are in the design notes.
+     - Rows psrr_10k, phase_margin, undershoot and output_error on the extracted core. The output error at ss_cold is 21.7 mV on the extracted core (21.2 mV on the schematic) against a 20 mV target, after three recorded attempts.
+   * - 16
+     - Cc of W=L=37 can't be drawn, because the kit's Magic device stops at 30 um a side.
+     - serious
+     - Cc as repeated W=L=18.5 units in the schematic and the layout (now six).
+     - The core's LVS in ``signoff run signoff/core.toml``. The extracted Cc reads 4.37 pF against 4.19 pF drawn, in a 100 kHz AC run of the extracted netlist.
+   * - 17
+     - A ``gate`` net run along one long row of bias units would carry 25 to 35 fF against 15 fF estimated.
+     - serious
+     - The fold sources form their own common-centroid group beside the upper mirror half, drawn as finger pairs around a shared drain.
+     - Extracted ``gate`` 20 fF. Undershoot at ff_hot 114.4 mV extracted against 114.8 mV on the schematic.
+   * - 18
+     - A layout fault aimed at a bench that probes or sets an inner net voids its runs.
+     - serious
+     - ``g1``, ``nres`` and ``pordly`` are nets of the core's top level, labelled on metal. The layout fault is aimed at LVS.
+     - Fault cc_plates_swapped in ``signoff/core.toml``, caught by LVS.
+   * - 19
+     - A small-signal model misses the undershoot by 22 to 30%.
+     - serious
+     - A large-signal pass device and a limited amplifier output in the model.
+     - Not built yet. Listed in ``signoff/pending`` with the model.
+   * - 20
+     - A reset test that starts ``por_n`` low sees no edge of the asynchronous reset.
+     - serious
+     - ``por_n`` starts at X and falls at 1 ns.
+     - Not built yet. Listed in ``signoff/pending`` with the controller's reset test.
+   * - 21
+     - Resistor segments drawn longer pass LVS but move the bias by about 8%.
+     - minor
+     - One drawn res_high_po device for each schematic segment, with a dummy at each end of the array.
+     - The core's LVS and the row core_bias_startup on the extracted core.
+   * - 22
+     - A signed model error in mV would pass a lone maximum while negative.
+     - minor
+     - The error is printed as a magnitude in percent.
+     - Not built yet. Listed in ``signoff/pending`` with the model.
+   * - 23
+     - Schematic runs that lose the wire estimates read about 2 mV optimistic on undershoot.
+     - minor
+     - The LVS schematic of the core leaves the estimates out. The whole regulator's schematic view keeps them.
+     - ``build/lvs/gruldo_core.spice`` against ``build/core/gruldo_core.spice``, both made by ``mk/layout.mk``.
+   * - 24
+     - The loop bench read about 10 degrees below a probe in the normal-mode loop.
+     - minor
+     - The probe's current ratio had the wrong sign (about 4.5 degrees), and the tap dummy loaded the tap three times as much as the input device (about 4.5 degrees). The probe was corrected and the dummy is now W=10.
+     - Row phase_margin. The comparison is in the design notes.
+   * - 25
+     - On a 1 ms ramp ``por_n`` rose before the core settled, and no run showed recovery from a supply dip.
+     - minor
+     - One run of each. The power-good comparator now steers a small current for its own hysteresis, so its trips sit inside 1.00 and 1.14 V.
+     - ``make supply-ramp`` and ``make supply-dip``, in the design notes. ``pg`` is never high with ``vout`` under 1.00 V.
+   * - 26
+     - No run steps the tester through the three modes at transistor level.
+     - minor
+     - One bench of the whole regulator steps offset, loop gain and leakage by key and back to normal.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - 27
+     - The input pair is pfet_01v8_lvt, not pfet_01v8. A plain pfet_01v8 needs 1.16 V from source to gate at ss, -20 C, 6 uA, so the tail would sit above a 1.62 V supply.
+     - minor
+     - Kept, and stated in the README.
+     - README, Departures from the specification.
+   * - 28
+     - CI time grows by the flow, three faults, the model, the core configuration and the mode bench.
+     - minor
+     - Faults aimed at short rows and LVS.
+     - CI's wall time, in the README.

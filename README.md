@@ -32,23 +32,30 @@ The input pair of the error amplifier, and the pair of the power-good comparator
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads, the controller at transistor level from the kit's cell SPICE) in the run `signoff run signoff/gruldo.toml` of CI, unless the row says otherwise. Nothing is extracted yet, and there is no model yet.
+Every figure below comes from the run `signoff run signoff/gruldo.toml` of CI, with the drawn core (bias, error amplifier, test switches) simulated from its extracted layout (capacitance only) and the pass device, ladder, comparator and controller from their schematics (xschem netlists with estimated wire loads, the controller at transistor level from the kit's cell SPICE). ff_low_supply is a corner of the project's own (ff, 1.62 V, 100 C, resistors and capacitors high), at which every row runs. There is no model yet.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Output, mean minus and plus 3 sigma of 30 samples, worst load (V) | 1.176 to 1.224 | 1.182 to 1.211 | 1.180 to 1.209 | 1.184 to 1.216 |
-| Phase margin, loop bench, 50 uA / 5 mA (deg) | at least 45 | 53.4 / 78.1 | 61.5 / 80.5 | 47.8 / 74.9 |
-| Undershoot, 50 uA to 5 mA in 100 ns (mV) | at most 150 | 122 | 106 | 148 |
-| Line, 1.98 V to 1.62 V at 5 mA (mV) | at most 12 | | 2.3 | |
-| Supply rejection at 10 kHz, 5 mA (dB) | at least 40 | 45.0 | 40.5 | 46.4 |
-| Supply rejection at 1 MHz, 5 mA (dB), stretch | at least 20 | 20.4 | 18.6 | 22.0 |
-| Quiescent current, 50 uA load (uA) | at most 60 | 46.0 | | |
-| Offset-mode reading less normal offset, 30 samples (mV) | at most 1 | 0.13 | | |
-| Settled error stepping loads (mV) | at most 24 | 4.3 | 6.1 | 3.4 |
-| Bias ready from the start of the ramp (us) | at most 20 | 11.3 | 14.8 | 9.3 |
-| Regulator ready from the start of the ramp (us) | at most 50 | 15.5 | 20.5 | 13.2 |
+| Row | Limit | tt | ss_cold | ff_hot | ff_low_supply |
+|---|---|---|---|---|---|
+| Output, mean minus and plus 3 sigma of 30 samples, worst load (V) | 1.176 to 1.224 | 1.180 to 1.215 | 1.178 to 1.214 | 1.181 to 1.219 | |
+| Phase margin, loop bench, 50 uA / 5 mA (deg) | at least 45 | 73.8 / 87.4 | 78.5 / 88.2 | 68.2 / 85.3 | 75.1 / 88.7 |
+| Undershoot, 50 uA to 5 mA in 100 ns (mV) | at most 150 | 95.9 | 83.0 | 114.4 | 122.4 |
+| Line, 1.98 V to 1.62 V at 5 mA (mV) | at most 12 | | 1.6 | | |
+| Supply rejection at 10 kHz, 5 mA (dB) | at least 40 | 48.5 | 44.5 | 49.6 | 47.1 |
+| Supply rejection at 1 MHz, 5 mA (dB), stretch | at least 20 | 21.7 | 19.9 | 22.9 | 19.4 |
+| Quiescent current, 50 uA load (uA) | at most 60 | 48.0 | | | |
+| Offset-mode reading less normal offset, 30 samples (mV) | at most 1 | 0.17 | | | |
+| Offset-mode reading less normal offset, nominal (mV) | at most 1 | 0.15 | 0.37 | 0.33 | 0.13 |
+| Settled error stepping loads (mV) | at most 24 | 3.2 | 4.3 | 2.6 | 3.5 |
+| Bias ready from the start of the ramp (us) | at most 20 | 11.7 | 15.8 | 11.0 | 11.3 |
+| Regulator ready from the start of the ramp (us) | at most 50 | 16.4 | 22.3 | 14.8 | 16.9 |
 
-Every transistor row is met on the schematic at each corner where the specification holds it. The rows still open (the model, the controller's benches and flow) are listed in `signoff/pending` with their reasons, and CI prints that file on every run. The stretch row at 1 MHz is missed at ss_cold and gates nothing.
+Power good stays high through every step, is never high with `vout` under 1.00 V during start-up, and drops in offset mode, at every corner. Every transistor row is met at each corner where the specification holds it. The stretch row at 1 MHz is missed at ss_cold and ff_low_supply and gates nothing. The rows still open (the model, the controller's benches and flow, and the tester's mode sequence at transistor level) are listed in `signoff/pending` with their reasons, and CI prints that file on every run.
+
+The drawn core passes its own run, `signoff run signoff/core.toml`, with no DRC error in the kit's KLayout deck or in Magic's rules, an LVS match, and its bias ready from the start of a 10 us ramp in 11.7 us at tt, 16.1 us at ss_cold and 10.9 us at ff_hot (extracted). It covers 37,805 um2.
+
+![The drawn core](doc/core_layout.png)
+
+The picture is made by `make core-plot` from the GDS that `make all` draws.
 
 ![vout stepping loads at tt](doc/step_tt.png)
 
@@ -56,7 +63,7 @@ The plot is made by `make step-plot` from the schematic at tt.
 
 ## Commands
 
-You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Yosys with read_slang, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Yosys with read_slang, Magic, Netgen, KLayout with its Python module, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 To run the main job, the whole regulator stepping loads at tt with a plot of `vout` in `doc/step_tt.png`:
 
@@ -70,7 +77,16 @@ To run the tests:
 make test
 ```
 
-`make all` builds the xschem netlists, synthesises the controller with Yosys and converts it to transistor SPICE. `signoff run signoff/gruldo.toml` runs every bench at every corner. `bash .ci/run` does all of this from a clean build, as CI does. A whole run of `.ci/run` from a clean clone took 546 s (9.1 minutes) on 8 cores, of which the benches took 467 s and the planted fault 72 s.
+`make all` builds the xschem netlists, draws the core in Magic (`build/layout`), writes the core's netlists for LVS and for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE. `signoff run signoff/core.toml` checks the drawn core alone (DRC, LVS, extraction and its start-up bench), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted core. `bash .ci/run` does all of this from a clean build, as CI does. @CI_TIME@
+
+These runs are kept outside CI, and their results are in the design notes:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | the shortest bench of each block at five crossings beyond the CI corners, with a table in `build/crossings/table.rst` |
+| `make supply-ramp`, `make supply-dip` | start-up on a 1 ms ramp, and a dip of `vin` to 1.2 V for 20 us, at tt |
+| `make loop-probe` | a Middlebrook probe in the normal-mode loop, to compare with the loop bench |
+| `make core-plot` | the picture of the drawn core in `doc/core_layout.png` |
 
 ## Layout of the repository
 
@@ -78,8 +94,10 @@ make test
 |---|---|
 | xschem | leaf cells: bias, error amplifier, test switches, pass device, ladder, power-good comparator |
 | spice | hand-written levels above them: `gruldo_core` and the macro `gruldo` |
+| layout | the Magic Tcl script that draws the core |
 | rtl, synth | the test controller and its Yosys script |
-| benches | ngspice testbenches, one per bench of `signoff/gruldo.toml`, and the normal-mode loop probe |
-| scripts | the controller's SPICE converter, its state holder for operating-point benches, and the start-up measurement |
+| benches | ngspice testbenches, one per bench of the sign-off configurations, and the crossing, supply and loop-probe benches |
+| signoff | the configurations of the whole regulator and of the core, the locked limits, the pending list, and the crossing corners |
+| scripts | the controller's SPICE converter, its state holder for operating-point benches, the start-up, supply-event and crossing measurements, and the layout picture |
 | tests | pytest tests, their inputs in `tests/cases`, and planted faults in `tests/faults` |
-| doc | design review and design notes |
+| doc | design review, design notes and plots |
