@@ -154,6 +154,9 @@ The start-up leg was slowed by its own wiring
 The gate net read 35 fF against 15 fF
    The gate bus ran the length of the interleaved fold-source row, beside the c1 and d1 buses. Keeping the bus 2 um clear of its neighbours gave 29 fF. Clustering the output-side fold sources at the centre (a common-centroid split, AAAAA BBBBB leak BBBBB AAAAA) and centring the upper mirror under them gave 28 fF. What remained was mostly drain stripes beside guard rings, so the output-side fold sources and the upper mirror halves are now drawn as finger pairs around one shared drain, and the net reads 20 fF.
 
+Extracted gate and Cc against their estimates
+   The extracted ``gate`` net carries 20.0 fF against the 15 fF estimate, summed from the capacitors on ``gate`` in the netlist of ``signoff extract signoff/core.toml``: 5.3 fF to ``vin``, 5.3 fF to ``d1``, 3.9 fF to ``vbp``, 3.0 fF to ``vss``, 1.3 fF to ``s2`` and 0.9 fF to ``c1``. Cc reads 4.373 pF in a 100 kHz AC run of that netlist at tt (supplies at 0 V, ``vout`` driven, ``s2`` held), against 4.192 pF for the six drawn units, the rest being about 0.2 pF of wiring from ``vout`` to ``s2``. With four units it read 2.915 pF against the 2.79 pF estimate. The AC deck was a one-off and is not kept. Other nets sit well above their estimates: ``g1`` 40 fF (10 fF estimated), ``s1`` 50 fF (5 fF), ``d1`` 99 fF (8 fF) and the tail 120 fF (10 fF), of which 49 fF is the pair's own n-well. ``s2`` carries 310 fF, of which 199 fF is to ``vout`` beside Cc and 62 fF is the bottom plate to the substrate. On the whole regulator the undershoot at ff_hot is 114.4 mV extracted against 114.8 mV on the schematic with its estimates.
+
 Supply ramp and dip
 -------------------
 
