@@ -42,15 +42,26 @@ def load_columns(path, names):
     return columns
 
 
-def settle_time(time, good):
-    """First time from which `good` holds to the end of the record."""
+def last_entry(time, good):
+    """First time from which `good` holds to the end, or None where it ends false."""
     good = np.asarray(good, dtype=bool)
     if not good[-1]:
-        raise WaveformError("condition not met at the end of the record")
+        return None
     bad = np.flatnonzero(~good)
-    if bad.size == 0:
-        return float(time[0])
-    return float(time[bad[-1] + 1])
+    return float(time[0]) if bad.size == 0 else float(time[bad[-1] + 1])
+
+
+def settle_time(time, good):
+    """First time from which `good` holds to the end of the record."""
+    moment = last_entry(time, good)
+    if moment is None:
+        raise WaveformError("condition not met at the end of the record")
+    return moment
+
+
+def logic_high(signal, vin):
+    """High means above half of vin and able to turn on an nfet_01v8."""
+    return (signal > 0.5 * vin) & (signal > LOGIC_FLOOR)
 
 
 def startup_figures(time, vin, vout, pg, bias):
@@ -58,8 +69,7 @@ def startup_figures(time, vin, vout, pg, bias):
     if final <= 0:
         raise WaveformError("bias node ends at or below zero")
     bias_good = np.abs(bias / final - 1) <= BIAS_TOLERANCE
-    # High means above half of vin and able to turn on an nfet_01v8
-    pg_high = (pg > 0.5 * vin) & (pg > LOGIC_FLOOR)
+    pg_high = logic_high(pg, vin)
     vout_good = np.abs(vout - VOUT_TARGET) <= VOUT_WINDOW
     return {
         "bias_ready": settle_time(time, bias_good) * 1e6,

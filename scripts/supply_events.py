@@ -7,23 +7,9 @@ import sys
 
 import numpy as np
 
-from settle import PG_FLOOR, VOUT_TARGET, VOUT_WINDOW, WaveformError, load_columns
+from settle import PG_FLOOR, VOUT_TARGET, VOUT_WINDOW, WaveformError, last_entry, load_columns, logic_high
 
 NAMES = ["time", "v(vin)", "v(vout)", "v(pg)", "v(xdut.por_n)"]
-LOGIC_FLOOR = 0.4
-
-
-def logic_high(signal, vin):
-    return (signal > 0.5 * vin) & (signal > LOGIC_FLOOR)
-
-
-def last_entry(time, good):
-    """First time from which `good` holds to the end, or None where it ends false."""
-    good = np.asarray(good, dtype=bool)
-    if not good[-1]:
-        return None
-    bad = np.flatnonzero(~good)
-    return float(time[0]) if bad.size == 0 else float(time[bad[-1] + 1])
 
 
 def first_time(time, condition):
