@@ -51,7 +51,7 @@ Every figure below comes from the run `signoff run signoff/gruldo.toml` of CI, w
 
 Power good stays high through every step, is never high with `vout` under 1.00 V during start-up, and drops in offset mode, at every corner. Every transistor row is met at each corner where the specification holds it. The stretch row at 1 MHz is missed at ss_cold and ff_low_supply and gates nothing. The rows still open (the model, the controller's benches and flow, and the tester's mode sequence at transistor level) are listed in `signoff/pending` with their reasons, and CI prints that file on every run.
 
-The drawn core passes its own run, `signoff run signoff/core.toml`, with no DRC error in the kit's KLayout deck or in Magic's rules, an LVS match, and its bias ready from the start of a 10 us ramp in 11.7 us at tt, 16.1 us at ss_cold and 10.9 us at ff_hot (extracted). It covers 37,805 um2.
+The drawn core passes its own run, `signoff run signoff/core.toml`, with no DRC error in the kit's KLayout deck or in Magic's rules, an LVS match, and its bias ready from the start of a 10 us ramp in 11.7 us at tt, 15.8 us at ss_cold and 10.9 us at ff_hot (extracted), with the pass device, a 120 kOhm ladder and the 100 pF load drawn from kit devices around it. It covers 37,805 um2.
 
 ![The drawn core](doc/core_layout.png)
 
