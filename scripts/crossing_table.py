@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Table of the bench runs at the crossings."""
+"""Table of the bench runs at the crossings, with the status that signoff gave each row."""
 
 import argparse
 import csv
@@ -42,16 +42,6 @@ def load_rows(config, root="."):
     return rows
 
 
-def limits_of(row, rows):
-    """Bounds of a row, or of the bounded row of the same figure where it has none."""
-    if "min" in row or "max" in row:
-        return row.get("min"), row.get("max")
-    for other in rows.values():
-        if other["figure"] == row["figure"] and ("min" in other or "max" in other):
-            return other.get("min"), other.get("max")
-    return None, None
-
-
 def read_values(path):
     """Rows of signoff's spec/values.csv as (row, where, value, unit)."""
     if not os.path.isfile(path):
@@ -77,24 +67,24 @@ def read_values(path):
     return values
 
 
-def judge(value, low, high):
-    if low is None and high is None:
-        return "no limit"
-    if low is not None and value < low:
-        return "missed"
-    if high is not None and value > high:
-        return "missed"
-    return "met"
-
-
-def limit_text(low, high, unit):
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g} {unit}".strip()
-    if low is not None:
-        return f"at least {low:g} {unit}".strip()
-    if high is not None:
-        return f"at most {high:g} {unit}".strip()
-    return ""
+def read_verdicts(path):
+    """Limit and status of each row in signoff's spec/table.md, by the row's about text."""
+    if not os.path.isfile(path):
+        raise TableError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise TableError(f"{path}: no rows")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if header[:2] != ["Row", "Limit"] or header[-1] != "Status":
+        raise TableError(f"{path}: header is not Row, Limit, ..., Status")
+    verdicts = {}
+    for number, line in enumerate(lines[2:], start=3):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if not line.startswith("|") or len(cells) != len(header):
+            raise TableError(f"{path}:{number}: {len(cells)} cells for {len(header)} columns")
+        verdicts[cells[0]] = (cells[1], cells[-1])
+    return verdicts
 
 
 def expected_rows(rows, bench, crossing):
@@ -107,7 +97,7 @@ def expected_rows(rows, bench, crossing):
 
 
 def bench_lines(rows, runs, crossing, bench):
-    """Table lines of one run, and the problems found in it."""
+    """Table lines of one run, with signoff's own limit and status, and the problems found in it."""
     base = os.path.join(runs, crossing, bench)
     problems = []
     command_path = base + ".cmd"
@@ -119,6 +109,7 @@ def bench_lines(rows, runs, crossing, bench):
         problems.append(f"{command_path}: no such file")
     try:
         values = read_values(os.path.join(base, "spec", "values.csv"))
+        verdicts = read_verdicts(os.path.join(base, "spec", "table.md"))
     except TableError as error:
         problems.append(str(error))
         return [[crossing, bench, "", "", "", "no figures", command]], problems
@@ -132,14 +123,14 @@ def bench_lines(rows, runs, crossing, bench):
         # Rows that the specification holds at named corners only are left out
         if crossing not in row.get("corners", [crossing]):
             continue
-        low, high = limits_of(row, rows)
-        status = judge(value, low, high)
-        if row.get("stretch") and ("min" in row or "max" in row):
-            status += " (stretch)"
+        verdict = verdicts.get(row.get("about", ""))
+        if verdict is None:
+            problems.append(f"{crossing}/{bench}: row {name} has no status in table.md")
+            verdict = ("", "no status")
+        limit, status = verdict
         point = where.split(" ", 1)[1] if " " in where else ""
         figure = f"{name} {point}".strip()
-        lines.append([crossing, bench, figure, f"{value:.4g} {unit}".strip(),
-                      limit_text(low, high, unit), status, command])
+        lines.append([crossing, bench, figure, f"{value:.4g} {unit}".strip(), limit, status, command])
     missing = expected_rows(rows, bench, crossing) - {name for name, *_ in values}
     for name in sorted(missing):
         problems.append(f"{crossing}/{bench}: row {name} has no value")
@@ -186,7 +177,7 @@ def main(argv=None):
 
     with open(args.output, "w") as handle:
         handle.write(rst_table(lines))
-    missed = sum(1 for line in lines if line[5].startswith("missed"))
+    missed = sum(1 for line in lines if line[5].startswith("missed") and "stretch" not in line[5])
     print(f"crossing_table: {len(lines)} figures, {missed} missed, written to {args.output}",
           file=sys.stderr)
     for problem in problems:

@@ -29,35 +29,60 @@ def table_line(text, *cells):
 
 
 def test_known_answer(tmp_path, monkeypatch):
-    print("two crossings, three benches, misses on both sides of a limit")
+    print("two crossings, three benches, statuses that differ between the crossings")
     status, text = run_table(tmp_path, monkeypatch, "runs", ["hot", "cold"], ["loop", "step", "dc"])
     assert status == 0
-    assert "met" in table_line(text, "hot", "phase_margin iload=50u", "47.25 deg")
-    assert "missed" in table_line(text, "cold", "phase_margin iload=50u", "44.9 deg")
-    assert "missed" in table_line(text, "hot", "undershoot", "152.8 mV", "at most 150 mV")
-    assert "met" in table_line(text, "cold", "undershoot", "106.2 mV")
-    assert "missed" in table_line(text, "cold", "pg_through_steps", "at least 1")
+    assert "met on" in table_line(text, "hot", "phase_margin iload=50u", "47.25 deg", "at least 45")
+    assert "missed on" in table_line(text, "cold", "phase_margin iload=50u", "44.9 deg")
+    assert "missed on" in table_line(text, "hot", "undershoot", "152.8 mV", "at most 150")
+    assert "met on" in table_line(text, "cold", "undershoot", "106.2 mV")
+    assert "met on" in table_line(text, "hot", "pg_through_steps")
+    assert "missed on" in table_line(text, "cold", "pg_through_steps", "at least 1")
     assert "--corner hot" in table_line(text, "hot", "undershoot")
     assert "regulation_typical" not in text
 
 
-def test_nominal_row_takes_the_limit_of_its_figure(tmp_path, monkeypatch):
-    print("output_nominal has no bound and is judged by output_error's")
+def test_each_point_of_a_row_shows_the_row_status(tmp_path, monkeypatch):
+    print("output_nominal has no bound, and its status is signoff's")
     status, text = run_table(tmp_path, monkeypatch, "runs", ["hot", "cold"], ["dc"])
     assert status == 0
-    assert "missed" in table_line(text, "hot", "iload=5m", "1.225 V", "1.176 to 1.224 V")
-    assert "met" in table_line(text, "hot", "iload=50u", "1.197 V")
-    assert "missed" in table_line(text, "cold", "iload=50u", "1.175 V")
-    assert "met" in table_line(text, "cold", "iload=5m", "1.2 V")
+    line = table_line(text, "hot", "iload=5m", "1.225 V")
+    assert "no limit" in line and "(stretch)" in line
+    assert "1.175 V" in table_line(text, "cold", "iload=50u")
+    assert "missed" not in text
 
 
-def test_judge_edges():
-    print("limits from below and above, in both orders")
-    assert crossing_table.judge(45.0, 45, None) == "met"
-    assert crossing_table.judge(44.99, 45, None) == "missed"
-    assert crossing_table.judge(150.0, None, 150) == "met"
-    assert crossing_table.judge(150.01, None, 150) == "missed"
-    assert crossing_table.judge(1.0, 1.176, 1.224) == "missed"
+def test_row_without_status_fails(tmp_path, monkeypatch):
+    print("a table.md that lacks a row of values.csv")
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "runs", runs)
+    table = runs / "cold" / "step" / "spec" / "table.md"
+    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True)
+                             if not line.startswith("| Power good")))
+    status, text = run_table(tmp_path, monkeypatch, str(runs), ["cold"], ["step"])
+    assert status == 1
+    assert "no status" in table_line(text, "cold", "pg_through_steps")
+
+
+def test_missing_status_table_fails(tmp_path, monkeypatch):
+    print("a run with no table.md")
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "runs", runs)
+    (runs / "hot" / "loop" / "spec" / "table.md").unlink()
+    status, text = run_table(tmp_path, monkeypatch, str(runs), ["hot"], ["loop"])
+    assert status == 1
+    assert "no figures" in table_line(text, "hot", "loop")
+
+
+def test_garbled_status_table_fails(tmp_path, monkeypatch):
+    print("a table.md with a broken line")
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "runs", runs)
+    table = runs / "hot" / "loop" / "spec" / "table.md"
+    table.write_text(table.read_text() + "| Phase margin | at least 45\n")
+    status, text = run_table(tmp_path, monkeypatch, str(runs), ["hot"], ["loop"])
+    assert status == 1
+    assert "no figures" in table_line(text, "hot", "loop")
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):

@@ -2,6 +2,7 @@ include = "limits.toml"
 
 [[spec]]
 name = "output_nominal"
+about = "Output without mismatch"
 figure = "dc.vout"
 unit = "V"
 stretch = true
