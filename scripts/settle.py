@@ -78,23 +78,27 @@ def startup_figures(time, vin, vout, pg, bias):
     }
 
 
+def report(label, path, names, measure):
+    """Print the figures that `measure` takes from the named columns, or the reason there are none."""
+    try:
+        print(f"{label}: reading {path}", file=sys.stderr)
+        columns = load_columns(path, names)
+        figures = measure(*(columns[name] for name in names))
+    except WaveformError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?", help="default: startup.dat in $SIGNOFF_DIR")
     parser.add_argument("--bias", default="v(xdut.xcore.nres)")
     args = parser.parse_args(argv)
     path = args.waveform or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
-    names = ["time", "v(vin)", "v(vout)", "v(pg)", args.bias]
-    try:
-        print(f"settle: reading {path}", file=sys.stderr)
-        columns = load_columns(path, names)
-        figures = startup_figures(*(columns[name] for name in names))
-    except WaveformError as error:
-        print(f"settle: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("settle", path, ["time", "v(vin)", "v(vout)", "v(pg)", args.bias], startup_figures)
 
 
 if __name__ == "__main__":

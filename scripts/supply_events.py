@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from settle import PG_FLOOR, VOUT_TARGET, VOUT_WINDOW, WaveformError, last_entry, load_columns, logic_high
+from settle import PG_FLOOR, VOUT_TARGET, VOUT_WINDOW, WaveformError, last_entry, logic_high, report
 
 NAMES = ["time", "v(vin)", "v(vout)", "v(pg)", "v(xdut.por_n)"]
 
@@ -103,16 +103,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = args.waveform or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.event}.dat")
     measure = ramp_figures if args.event == "ramp" else dip_figures
-    try:
-        print(f"supply_events: reading {path}", file=sys.stderr)
-        columns = load_columns(path, NAMES)
-        figures = measure(*(columns[name] for name in NAMES))
-    except WaveformError as error:
-        print(f"supply_events: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("supply_events", path, NAMES, measure)
 
 
 if __name__ == "__main__":

@@ -22,6 +22,12 @@ def run_table(tmp_path, monkeypatch, runs, crossings, benches):
     return status, output.read_text() if output.exists() else ""
 
 
+def copied_runs(tmp_path):
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "runs", runs)
+    return runs
+
+
 def table_line(text, *cells):
     matches = [line for line in text.splitlines() if all(cell in line for cell in cells)]
     assert len(matches) == 1, f"{cells}: {len(matches)} lines"
@@ -54,8 +60,7 @@ def test_each_point_of_a_row_shows_the_row_status(tmp_path, monkeypatch):
 
 def test_row_without_status_fails(tmp_path, monkeypatch):
     print("a table.md that lacks a row of values.csv")
-    runs = tmp_path / "runs"
-    shutil.copytree(CASES / "runs", runs)
+    runs = copied_runs(tmp_path)
     table = runs / "cold" / "step" / "spec" / "table.md"
     table.write_text("".join(line for line in table.read_text().splitlines(keepends=True)
                              if not line.startswith("| Power good")))
@@ -66,8 +71,7 @@ def test_row_without_status_fails(tmp_path, monkeypatch):
 
 def test_missing_status_table_fails(tmp_path, monkeypatch):
     print("a run with no table.md")
-    runs = tmp_path / "runs"
-    shutil.copytree(CASES / "runs", runs)
+    runs = copied_runs(tmp_path)
     (runs / "hot" / "loop" / "spec" / "table.md").unlink()
     status, text = run_table(tmp_path, monkeypatch, str(runs), ["hot"], ["loop"])
     assert status == 1
@@ -76,8 +80,7 @@ def test_missing_status_table_fails(tmp_path, monkeypatch):
 
 def test_garbled_status_table_fails(tmp_path, monkeypatch):
     print("a table.md with a broken line")
-    runs = tmp_path / "runs"
-    shutil.copytree(CASES / "runs", runs)
+    runs = copied_runs(tmp_path)
     table = runs / "hot" / "loop" / "spec" / "table.md"
     table.write_text(table.read_text() + "| Phase margin | at least 45\n")
     status, text = run_table(tmp_path, monkeypatch, str(runs), ["hot"], ["loop"])
@@ -94,8 +97,7 @@ def test_missing_file_fails(tmp_path, monkeypatch):
 
 def test_missing_command_fails(tmp_path, monkeypatch):
     print("a run whose command was not recorded")
-    runs = tmp_path / "runs"
-    shutil.copytree(CASES / "runs", runs)
+    runs = copied_runs(tmp_path)
     (runs / "hot" / "loop.cmd").unlink()
     status, _ = run_table(tmp_path, monkeypatch, str(runs), ["hot"], ["loop"])
     assert status == 1
