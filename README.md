@@ -22,8 +22,8 @@ Gruldo is a capacitor-less low-dropout regulator hard macro for the always-on do
 | vss | ground | |
 | vout | output | 1.200 V, 50 uA to 5 mA, 100 pF on-chip load |
 | vref | input | 0.600 V reference, drives a gate only |
-| pg | output | power good, high above 1.14 V rising, low below 1.00 V falling, low while `por_n` is low |
-| atest | analog | test pin, `vout` in offset mode, loop input in loop-gain mode |
+| pg | output | power good, rising at 1.126 to 1.130 V and falling at 1.010 to 1.014 V of `vout` (inside 1.14 and 1.00 V), low while `por_n` is low |
+| atest | analog | test pin, `vout` in offset mode (where the macro also sinks about 0.2 mA from `vout`), loop input in loop-gain mode |
 | tck, tdi, rst_n | input | test clock, serial key (A5C3, MSB first), controller reset (active low, may be left high) |
 
 ## Departures from the specification
