@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met so far, with its cause and its fix, and the runs that decided the loop. Every figure is from the schematic at tt, 1.8 V, 27 C unless it says otherwise. Figures of the final circuit come from ``signoff sim signoff/gruldo.toml BENCH`` or from ``make loop-probe``. Figures of earlier versions come from block decks run outside CI, which are not kept.
+These notes keep each design failure met so far, with its cause and its fix, and the runs that decided the loop. Every figure is from the schematic at tt, 1.8 V, 27 C unless it says otherwise. Figures of the final circuit come from ``signoff sim signoff/gruldo.toml BENCH`` or from ``make loop-probe``. Since the core was drawn, ``signoff sim`` simulates it from its extracted layout unless ``--schematic`` is given, and the entries written after that say which view they used. Figures of earlier versions come from block decks run outside CI, which are not kept.
 
 Loop compensation
 -----------------
