@@ -35,6 +35,9 @@ ac dec 40 1k 1g
 let gain = -v(xdut.fb) / v(atest)
 let gain_db = db(gain)
 let phase = 180 / pi * cph(gain)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat gain_db phase
 meas ac phase_low find phase at=1k
 meas ac crossover when gain_db=0 cross=last
 meas ac phase_cross find phase when gain_db=0 cross=last

@@ -21,6 +21,10 @@ if enables > 0.1
 end
 
 ac dec 20 1k 10meg
+let rejection = -db(v(vout))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat rejection
 meas ac gain_10k find vdb(vout) at=10k
 meas ac gain_1m find vdb(vout) at=1meg
 let psrr_10k = -gain_10k
