@@ -1,0 +1,495 @@
+Gruldo datasheet
+================
+
+Gruldo is a low-dropout regulator hard macro for an always-on domain on SKY130. It takes 1.62 to 1.98 V on ``vin`` and holds ``vout`` at 1.200 V, untrimmed, for loads from 50 uA to 5 mA. It needs no external capacitor, because the loop is compensated for 100 pF of on-chip cap_mim_m3_1 on ``vout``. The error amplifier is compensated indirectly: its compensation capacitor runs from ``vout`` into the output-side split node of a split-length nfet mirror load. A serial key on ``tck`` and ``tdi`` puts the macro into offset, loop-gain and leakage test modes.
+
+The macro contains a beta-multiplier bias with a power-on reset, the error amplifier, a pfet_01v8 pass device with a res_high_po feedback ladder, a power-good comparator with hysteresis, the test switches and a test controller built from sky130_fd_sc_hd cells. The bias, the error amplifier and the test switches form the drawn core, ``gruldo_core``.
+
+Ports
+-----
+
+The SPICE subcircuit ``gruldo`` in ``spice/gruldo.spice`` has its pins in the order of this table.
+
+=========  =========  ==========================================================================
+Port       Direction  Description
+=========  =========  ==========================================================================
+vin        supply     1.62 to 1.98 V
+vss        ground
+vout       output     1.200 V, 50 uA to 5 mA, 100 pF on-chip load
+vref       input      0.600 V reference, drives a gate only
+pg         output     power good, ``vin`` logic levels, low while the power-on reset is asserted
+atest      analog     test pin, high impedance in normal operation
+tck        input      test clock, ``vin`` logic levels
+tdi        input      serial key, sampled on the rising edge of ``tck``
+rst_n      input      controller reset, active low and asynchronous, may be tied to ``vin``
+=========  =========  ==========================================================================
+
+Operating conditions
+--------------------
+
+=====================================  ======  ======  ======  ====
+Parameter                              Min     Typ     Max     Unit
+=====================================  ======  ======  ======  ====
+Supply, ``vin``                        1.62    1.80    1.98    V
+Temperature                            -20     27      100     C
+Load current                           0.05            5       mA
+Load capacitance, cap_mim_m3_1                 100             pF
+Reference, ``vref``                            0.600           V
+=====================================  ======  ======  ======  ====
+
+Every figure in this datasheet was simulated with the macro in the surroundings below. If your surroundings differ, the figures may not hold. The 100 pF load is not part of the macro, and you must place it on ``vout``.
+
+=================  ==========================================================================
+Pin                Surroundings in every testbench
+=================  ==========================================================================
+vout               one cap_mim_m3_1 of W=L=224 um (100 pF) and a current sink
+vref               0.600 V through 10 kOhm, with 1 pF to ground
+tck, tdi, rst_n    driven through 50 Ohm with 1 ns edges, ``rst_n`` held high
+atest              a meter of 10 MOhm and 20 pF
+pg                 50 fF
+=================  ==========================================================================
+
+Normal operation
+----------------
+
+Ramp ``vin`` from 0 V with ``rst_n`` high. The power-on reset holds the test controller in normal mode until the bias current is established, so ``rst_n`` can be tied to ``vin``. Keep the domain's load light until ``pg`` rises, because ``pg`` is the release from start-up. The start-up testbench ramps ``vin`` in 10 us with a load that follows the supply up to 50 uA, and the rows ``bias_startup`` and ``regulator_startup`` below give the ready times at each corner. Slower ramps were run at tt only, outside sign-off. On a 1 ms ramp (``make supply-ramp``, schematic) the power-on reset ends when ``vin`` reaches 1.13 V, before the core has settled, and the controller still starts in normal mode.
+
+Once ``pg`` is high, the regulator holds ``vout`` through load steps from 50 uA to 5 mA with 100 ns edges. ``pg`` stays high through every such step at every corner (row ``pg_through_steps``) and is never high with ``vout`` under 1.00 V during start-up (row ``pg_start_gated``).
+
+The power-good comparator trips on ``vout`` at these levels:
+
+==========  ==================
+Edge        ``vout``
+==========  ==================
+Rising      1.126 to 1.130 V
+Falling     1.010 to 1.014 V
+==========  ==================
+
+The trips come from the schematic of the bias and the comparator alone, with the ladder taps driven as from ``vout`` swept at 1 mV/us, at tt, ss_cold and ff_hot (``signoff sim signoff/crossings/gruldo_crossings.toml pg_trip --corner tt,ss_cold,ff_hot --samples 0``). They were measured before the core was drawn, and that bench has not run since, because the bias is no longer a cell of its own. The trips have not been run with mismatch.
+
+Test modes
+----------
+
+The test controller steps through four modes. Each mode drives one enable of the test switches, and all three enables are low in normal mode.
+
+==========  ==============================================================  ========================================
+Mode        Test switches                                                   ``atest``
+==========  ==============================================================  ========================================
+Normal      The amplifier's feedback input is taken from the ladder tap.    High impedance
+Offset      The feedback input is taken from ``vout``, and ``vout`` is      ``vout``, which sits at ``vref`` plus
+            routed to ``atest``. An nfet sinks a fixed current from         the amplifier's offset
+            ``vout``.
+Loop gain   The feedback input is taken from ``atest``, and the ladder      Loop input, which you drive
+            tap is moved onto a dummy input, so the loop is open at the
+            feedback node.
+Leakage     The pass gate is pulled to ``vin``, so the pass device is off.  High impedance
+==========  ==============================================================  ========================================
+
+To step to the next mode, you shift the 16-bit key A5C3 (hexadecimal) into ``tdi``, most significant bit first, one bit on each rising edge of ``tck``. Each key advances the mode from normal to offset, loop gain, leakage and back to normal. The key register is cleared after each match, so every step needs the whole key again. A key is accepted from normal mode only while ``pg`` is high, and ``pg`` is synchronised to ``tck``, so ``pg`` must be high for at least two ``tck`` cycles before the last bit of the key. Steps between test modes ignore ``pg``, because ``vout`` is not in regulation in any of them. Asserting ``rst_n`` low returns the controller to normal mode at once.
+
+The offset testbench shifts the key at 10 MHz, changing ``tdi`` at each falling edge of ``tck``. In offset mode, the reading on ``atest`` less ``vref`` equals the amplifier's offset in normal operation to within the figures of the rows ``offset_mode`` and ``offset_mode_corners``. ``pg`` drops in this mode, because ``vout`` sits near ``vref`` (row ``pg_offset_low``). The current sink in this mode keeps the pass device at its normal operating point, and you should allow for it in the tester's load on ``vout``.
+
+In loop-gain mode, ``vout`` is set by the level on ``atest``, so drive ``atest`` near 0.600 V before you step into this mode. The return ratio is minus the small-signal voltage of the ladder tap (half of ``vout``) over that of ``atest``. The loop testbench holds ``atest`` at half of ``vout`` at DC through a servo and injects the small signal through a capacitor.
+
+In leakage mode, the current from ``vin`` into ``vout`` is the pass device's leakage, which you measure with ``vout`` held by the tester.
+
+Only the step into offset mode has been simulated through the key at transistor level. The loop and supply-rejection testbenches hold the controller's flip-flops in the wanted state, and the testbench that steps a tester through every mode and back to normal is not built yet.
+
+Figures
+-------
+
+The tables below are filled by ``make datasheet`` from the tables of values that the last sign-off runs of the whole regulator (``signoff run signoff/gruldo.toml``) and of the drawn core (``signoff run signoff/core.toml``) leave in ``build/signoff``. Each figure is the worst at its corner over the load points and mismatch samples that its row runs, in the row's sense: the greatest for an upper limit, the least for a lower limit, and both ends for a window. Each figure is in the unit of its row. A blank cell is a corner at which the row is not held. The rows ``output_error`` and ``offset_mode`` come from 30 mismatch samples with fixed seeds, and ``output_error`` gives the mean less and plus 3 sigma at each load. A stretch row is printed and gates nothing.
+
+The View column says what was simulated:
+
+=======================================  ============================================================================
+View                                     Simulated netlist
+=======================================  ============================================================================
+extracted core, schematic periphery      The bias, error amplifier and test switches from their extracted layout
+                                         (capacitance only), with the pass device, ladder, power-good comparator
+                                         and controller from their schematics. The schematics carry estimated wire
+                                         loads, and the controller is its synthesised netlist at transistor level.
+extracted core alone                     The drawn core from its extracted layout, with its next stages built from
+                                         kit devices around it
+model                                    The Verilog-A model of the regulator
+=======================================  ============================================================================
+
+.. datasheet-tables-begin
+
+.. Generated by scripts/datasheet.py from spec/values.csv of signoff run signoff/gruldo.toml and signoff run signoff/core.toml.
+.. Rerun make datasheet after a sign-off run in place of editing it.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vin
+     - Temperature
+     - Resistors and capacitors
+   * - ``tt``
+     - tt
+     - 1.80 V
+     - 27 C
+     - nominal
+   * - ``ss_cold``
+     - ss
+     - 1.62 V
+     - -20 C
+     - high
+   * - ``ff_hot``
+     - ff
+     - 1.98 V
+     - 100 C
+     - low
+   * - ``ff_low_supply``
+     - ff
+     - 1.62 V
+     - 100 C
+     - high
+
+.. list-table:: Figures at each corner
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - ``tt``
+     - ``ss_cold``
+     - ``ff_hot``
+     - ``ff_low_supply``
+     - Status
+     - View
+     - Run
+   * - Output, mean and 3 sigma of fixed-seed mismatch, untrimmed, 50 uA and 5 mA (``output_error``)
+     - 1.176 to 1.224
+     - V
+     - 1.180 to 1.215
+     - 1.178 to 1.214
+     - 1.181 to 1.219
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Phase margin of the regulator loop, 50 uA and 5 mA (``phase_margin``)
+     - at least 45
+     - deg
+     - 73.81
+     - 78.50
+     - 68.15
+     - 75.11
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Undershoot, 50 uA to 5 mA load step with 100 ns edges (``undershoot``)
+     - at most 150
+     - mV
+     - 95.89
+     - 82.99
+     - 114.4
+     - 122.4
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Output change between VIN 1.98 V and 1.62 V at 5 mA (``line``)
+     - at most 12
+     - mV
+     - 
+     - 1.592
+     - 
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Supply rejection at 10 kHz, 5 mA (``psrr_10k``)
+     - at least 40
+     - dB
+     - 48.55
+     - 44.51
+     - 49.61
+     - 47.09
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Quiescent current less load, VIN 1.8 V, 27 C, 50 uA load (``quiescent``)
+     - at most 60
+     - uA
+     - 48.00
+     - 
+     - 
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Offset-mode reading less the amplifier offset in normal operation, magnitude (``offset_mode``)
+     - at most 1
+     - mV
+     - 0.1659
+     - 
+     - 
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Whole regulator stepping loads, worst settled error from 1.200 V (``regulation_typical``)
+     - at most 24
+     - mV
+     - 3.220
+     - 
+     - 
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Whole regulator stepping loads at every corner, worst settled error from 1.200 V (``regulation_corners``)
+     - at most 24
+     - mV
+     - 3.220
+     - 4.346
+     - 2.582
+     - 3.467
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Bias current within 10% of its final value, from the start of a 10 us supply ramp (``bias_startup``)
+     - at most 20
+     - us
+     - 11.70
+     - 15.83
+     - 10.99
+     - 11.27
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Output within 24 mV of 1.200 V with power-good high, from the start of a 10 us supply ramp (``regulator_startup``)
+     - at most 50
+     - us
+     - 16.44
+     - 22.34
+     - 14.85
+     - 16.86
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Model against transistors on load-step undershoot, magnitude of the difference (``model_agreement``)
+     - at most 20
+     - %
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - 
+     - ``signoff run signoff/gruldo.toml``
+   * - Self-checking controller testbench, failed checks (``controller_bench``)
+     - at most 0
+     - 
+     - not measured
+     - 
+     - 
+     - 
+     - not measured
+     - 
+     - ``signoff run signoff/gruldo.toml``
+   * - Controller outputs that are unknown after reset (``controller_reset``)
+     - at most 0
+     - 
+     - not measured
+     - 
+     - 
+     - 
+     - not measured
+     - 
+     - ``signoff run signoff/gruldo.toml``
+   * - Worst setup slack, slow and fast corners, 5% derate (``flow_setup``)
+     - at least 0
+     - ns
+     - not measured
+     - 
+     - 
+     - 
+     - not measured
+     - 
+     - ``signoff run signoff/gruldo.toml``
+   * - Worst hold slack, slow and fast corners, 5% derate (``flow_hold``)
+     - at least 0
+     - ns
+     - not measured
+     - 
+     - 
+     - 
+     - not measured
+     - 
+     - ``signoff run signoff/gruldo.toml``
+   * - Routing and DRC violations after the stock flow (``flow_violations``)
+     - at most 0
+     - 
+     - not measured
+     - 
+     - 
+     - 
+     - not measured
+     - 
+     - ``signoff run signoff/gruldo.toml``
+   * - Supply rejection at 1 MHz, 5 mA (``psrr_1m``, stretch)
+     - at least 20
+     - dB
+     - 21.68
+     - 19.86
+     - 22.93
+     - 19.37
+     - missed
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Undershoot from the model, 50 uA to 5 mA with 100 ns edges (``model_undershoot``, stretch)
+     - at most 80
+     - mV
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - 
+     - ``signoff run signoff/gruldo.toml``
+   * - Power good stays high through every legal load step (``pg_through_steps``)
+     - at least 1
+     - 
+     - 1
+     - 1
+     - 1
+     - 1
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Power good never high with vout below 1.00 V during start-up (``pg_start_gated``)
+     - at most 0
+     - 
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Power good low in offset mode, with vout near vref (``pg_offset_low``)
+     - at least 1
+     - 
+     - 1
+     - 1
+     - 1
+     - 1
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Offset-mode reading less the normal-mode offset at every corner, nominal devices, magnitude (``offset_mode_corners``)
+     - at most 1
+     - mV
+     - 0.1510
+     - 0.3682
+     - 0.3307
+     - 0.1258
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Bias of the drawn core ready from the start of a 10 us supply ramp from 0 V, its next stages as load (``core_bias_startup``)
+     - at most 20
+     - us
+     - 11.68
+     - 15.82
+     - 10.90
+     - 
+     - met
+     - extracted core alone
+     - ``signoff run signoff/core.toml``
+
+.. list-table:: Rows that are open
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figure
+     - Worst figure
+     - Status
+     - Reason
+   * - ``model_agreement``
+     - at most 20 %
+     - not measured
+     - not measured
+     - not measured
+     - the Verilog-A model and its model bench are not built yet
+   * - ``controller_bench``
+     - at most 0
+     - not measured
+     - not measured
+     - not measured
+     - the controller's self-checking Icarus testbench is not built yet. It must drive pg low and check that a key from normal mode is refused.
+   * - ``controller_reset``
+     - at most 0
+     - not measured
+     - not measured
+     - not measured
+     - the controller's reset test in Icarus is not built yet. It must drive por_n low from time zero (a start at X) so the asynchronous reset is seen.
+   * - ``flow_setup``
+     - at least 0 ns
+     - not measured
+     - not measured
+     - not measured
+     - the controller's OpenROAD flow script is not built yet
+   * - ``flow_hold``
+     - at least 0 ns
+     - not measured
+     - not measured
+     - not measured
+     - the controller's OpenROAD flow script is not built yet
+   * - ``flow_violations``
+     - at most 0
+     - not measured
+     - not measured
+     - not measured
+     - the controller's OpenROAD flow script is not built yet
+   * - ``psrr_1m``
+     - at least 20 dB
+     - 22.93 dB at ff_hot
+     - 19.37 dB at ff_low_supply
+     - missed
+     - stretch row, which gates nothing
+   * - ``model_undershoot``
+     - at most 80 mV
+     - not measured
+     - not measured
+     - not measured
+     - the Verilog-A model for OpenVAF (two poles and a zero, output impedance, supply rejection, offset) is not built yet
+
+.. datasheet-tables-end
+
+Plots
+-----
+
+.. figure:: startup_tt.png
+
+   Start-up on a 10 us ramp of ``vin`` at tt with a load that follows the supply up to 50 uA, made by ``make startup-plot`` (``signoff sim signoff/gruldo.toml startup --corner tt``). The core is extracted and the rest of the regulator is schematic. The dotted and dashed lines are the bias-ready and regulator-ready times that the testbench reports.
+
+.. figure:: loop_gain_tt.png
+
+   Return ratio of the regulator loop at tt, at 50 uA and 5 mA, made by ``make loop-plot`` (``signoff sim signoff/gruldo.toml loop --corner tt --at iload=50u,5m``). The core is extracted and the rest of the regulator is schematic. The phase margin is 180 degrees plus the phase at the last 0 dB crossing.
+
+.. figure:: psrr_tt.png
+
+   Supply rejection from ``vin`` to ``vout`` at tt and 5 mA, made by ``make psrr-plot`` (``signoff sim signoff/gruldo.toml psrr --corner tt``). The core is extracted and the rest of the regulator is schematic. The triangles are the specification's points at 10 kHz and, as a stretch, at 1 MHz.
+
+.. figure:: step_model_tt.png
+
+   Load steps from 50 uA to 5 mA at tt on the transistors and on the model, made by ``make model-plot``. On the transistors the core is extracted and the rest of the regulator is schematic.
+
+.. figure:: core_layout.png
+
+   The drawn core, made by ``make core-plot`` from the GDS that ``make all`` draws.
+
+Departures from the specification
+---------------------------------
+
+The input pair of the error amplifier, and the pair of the power-good comparator, are pfet_01v8_lvt with their bodies on the tail, where the specification names pfet_01v8. A plain pfet_01v8 pair (W=40, L=1.5) needs 1.16 V from source to gate at ss, -20 C and 6 uA, so its tail would sit at 1.76 V, above the 1.62 V supply, and no size rescues it (W=200, L=4 still needs 1.14 V). The lvt pair leaves 0.39 V of tail headroom at that corner. These are device operating points from the schematic.
+
+In every simulation of the whole regulator the test controller is its Yosys netlist at transistor level, built from the kit's SPICE of the sky130_fd_sc_hd cells. It has no routing parasitics, because the controller's run through the OpenROAD flow is not built yet.
+
+Only the core is drawn. The pass device, the ladder and the power-good comparator have no layout yet and are simulated from their schematics with estimated wire loads, so the macro has no layout of its own.

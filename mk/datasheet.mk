@@ -1,0 +1,29 @@
+# Datasheet tables and plots
+
+DATASHEET_RUNS := $(BUILD)/datasheet
+SIGNOFF_SPEC := $(BUILD)/signoff
+
+.PHONY: datasheet startup-plot loop-plot psrr-plot
+
+# Fill the datasheet's tables from the last sign-off runs of the regulator and the core
+datasheet:
+	python3 scripts/datasheet.py \
+	  --source signoff/gruldo.toml $(SIGNOFF_SPEC)/gruldo/spec/values.csv \
+	  --source signoff/core.toml $(SIGNOFF_SPEC)/core/spec/values.csv \
+	  --pending signoff/pending --doc doc/datasheet.rst
+
+# Start up at tt and plot the supply, output, power good and bias
+startup-plot: all
+	signoff sim signoff/gruldo.toml startup --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/startup
+	python3 scripts/plot_startup.py $(DATASHEET_RUNS)/startup/spec/startup/tt/startup.dat -o doc/startup_tt.png
+
+# Open the loop at tt at both loads and plot its gain
+loop-plot: all
+	signoff sim signoff/gruldo.toml loop --corner tt --samples 0 -j 2 --at iload=50u,5m --out $(DATASHEET_RUNS)/loop
+	python3 scripts/plot_loop.py $(DATASHEET_RUNS)/loop/spec/loop/tt_iload_50u/loop.dat \
+	  $(DATASHEET_RUNS)/loop/spec/loop/tt_iload_5m/loop.dat --labels "50 uA" "5 mA" -o doc/loop_gain_tt.png
+
+# Plot the supply rejection at tt and 5 mA
+psrr-plot: all
+	signoff sim signoff/gruldo.toml psrr --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/psrr
+	python3 scripts/plot_psrr.py $(DATASHEET_RUNS)/psrr/spec/psrr/tt/psrr.dat -o doc/psrr_tt.png
