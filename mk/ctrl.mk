@@ -26,3 +26,12 @@ CTRL_MODES := normal loop
 ctrl: $(CTRL_MODES:%=$(CTRL_DIR)/state_%.spice)
 $(CTRL_DIR)/state_%.spice: $(CTRL_DIR)/gruldo_ctrl.spice scripts/ctrl_state.py scripts/netlist_to_spice.py
 	python3 scripts/ctrl_state.py --spice $< --prefix xdut.xctrl --mode $* -o $@
+
+# Simulate the controller in Icarus
+.PHONY: ctrl-bench ctrl-reset ctrl-flow
+ctrl-bench ctrl-reset: $(CTRL_DIR)/gruldo_ctrl.v
+	python3 scripts/ctrl_sim.py $(@:ctrl-%=%)
+
+# Place and route the controller with the stock OpenROAD flow
+ctrl-flow:
+	python3 scripts/ctrl_flow.py

@@ -1,0 +1,6 @@
+# hierachical
+deep
+
+# use 4 cpu cores
+threads(4)
+verbose(true)
