@@ -1,7 +1,11 @@
 Gruldo power-good trip points
 
-* Bias and comparator alone, the taps driven as the ladder would from vout
-Xbias vin 0 vbp vbpc por_n nres pordly gruldo_bias
+* Core for its bias and power-on reset, and the comparator, the taps driven as the ladder would from vout
+* The amplifier's output is left unloaded, with its feedback held at vref.
+Xcore vin 0 vref core_out core_fb atest gate 0 0 0 vbp por_n gruldo_core
+Vcore_out core_out 0 1.2
+Vcore_fb core_fb 0 0.6
+Rmeter atest 0 10meg
 Xpgcomp vin 0 vbp vref tap_rise tap_fall por_n pg gruldo_pgcomp
 Cpg pg 0 50f
 
