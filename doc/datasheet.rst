@@ -65,7 +65,7 @@ Rising      1.126 to 1.130 V
 Falling     1.010 to 1.014 V
 ==========  ==================
 
-The trips come from the schematic of the bias and the comparator alone, with the ladder taps driven as from ``vout`` swept at 1 mV/us, at tt, ss_cold and ff_hot (``signoff sim signoff/crossings/gruldo_crossings.toml pg_trip --corner tt,ss_cold,ff_hot --samples 0``). They were measured before the core was drawn, and that bench has not run since, because the bias is no longer a cell of its own. The trips have not been run with mismatch.
+The trips come from the extracted core, for its bias and power-on reset, and the comparator's schematic, with the ladder taps driven as from ``vout`` swept at 1 mV/us, at tt, ss_cold and ff_hot (``signoff sim signoff/crossings/gruldo_crossings.toml pg_trip --corner tt,ss_cold,ff_hot --samples 0``). They have not been run with mismatch.
 
 Test modes
 ----------

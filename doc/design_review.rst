@@ -122,13 +122,13 @@ The first circuit was then read as netlists and waveforms and run at crossings b
    * - 19
      - A small-signal model misses the undershoot by 22 to 30%.
      - serious
-     - A large-signal pass device and a limited amplifier output in the model.
-     - Not built yet. Listed in ``signoff/pending`` with the model.
+     - A large-signal pass device and a limited amplifier output in the model. The upper mirror device's transconductance also follows its current, which the linear model had read 28% high without.
+     - Row model_agreement on the bench ``model`` at every corner, and its printed gate swing within 1.2% of the transistors'.
    * - 20
      - A reset test that starts ``por_n`` low sees no edge of the asynchronous reset.
      - serious
-     - ``por_n`` starts at X and falls at 1 ns.
-     - Not built yet. Listed in ``signoff/pending`` with the controller's reset test.
+     - ``por_n`` starts at X and falls at 1 ns, and the check is made at a fixed time with ``tck`` idle, on the RTL and on the synthesised netlist.
+     - Row controller_reset on the bench ``ctrl_reset``.
    * - 21
      - Resistor segments drawn longer pass LVS but move the bias by about 8%.
      - minor
@@ -137,8 +137,8 @@ The first circuit was then read as netlists and waveforms and run at crossings b
    * - 22
      - A signed model error in mV would pass a lone maximum while negative.
      - minor
-     - The error is printed as a magnitude in percent.
-     - Not built yet. Listed in ``signoff/pending`` with the model.
+     - The error is printed as a magnitude in percent, and each undershoot under its own name.
+     - Row model_agreement (``model.undershoot_error``), with ``model.undershoot`` and ``model.undershoot_transistors`` beside it.
    * - 23
      - Schematic runs that lose the wire estimates read about 2 mV optimistic on undershoot.
      - minor
@@ -158,7 +158,7 @@ The first circuit was then read as netlists and waveforms and run at crossings b
      - No run steps the tester through the three modes at transistor level.
      - minor
      - One bench of the whole regulator steps offset, loop gain and leakage by key and back to normal.
-     - Not built yet. Listed in ``signoff/pending``.
+     - The eight sequence rows on the bench ``mode_sequence``, at tt on the extracted core.
    * - 27
      - The input pair is pfet_01v8_lvt, not pfet_01v8. A plain pfet_01v8 needs 1.16 V from source to gate at ss, -20 C, 6 uA, so the tail would sit above a 1.62 V supply.
      - minor
@@ -167,5 +167,5 @@ The first circuit was then read as netlists and waveforms and run at crossings b
    * - 28
      - CI time grows by the flow, three faults, the model, the core configuration and the mode bench.
      - minor
-     - Faults aimed at short rows and LVS.
+     - Faults aimed at short rows and LVS, one model command per corner (about 15 s each), and the flow once (about 80 s).
      - CI's wall time, in the README.

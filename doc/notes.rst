@@ -122,6 +122,82 @@ The Cc fault no longer reached the benches
 Comparisons in ngspice scripts
    ``let x = a > b`` writes to a file in ngspice's control language rather than comparing. The benches use ``gt`` and ``lt``.
 
+Model
+-----
+
+The model, ``model/gruldo.va``, is fitted at each corner by ``scripts/model_bench.py`` from block runs of the extracted core loaded by the pass cell, the pass cell alone and the ladder (``benches/model``). The amplifier is held at its 5 mA operating point by a servo on ``fb`` that is open above DC, and its gate is read against a drive on ``fb``, on ``vout``, on ``vin`` and against a current into the gate. Each path into the gate is then fitted against the measured gate admittance, so no path's fit leans on another's. The pass device's current is fitted over a grid of gate and drain voltages, and its gate-to-``vout`` coupling (Cgd and the damping network) from its own AC run.
+
+A linear Cc path read the undershoot 28% high
+   With every path linear, the model read 125.7 mV at tt against 97.8 mV on the transistors, while a 0.5 mA step at 5 mA read 2.28 mV against 2.46 mV. The small-signal fit was right and the large step was not. On the step, Cc pulls about 17 uA out of the split node, against about 10 uA of bias in the upper mirror device, whose transconductance then rises with its current and speeds up the split node. The model now writes the split node's charge as ``tau I0 ln(I0 + i)``, with ``I0`` the upper device's bias. That bias is the fold source's current, which is also the largest current the amplifier can source, so it is taken from the output-current sweep. The error is now 4 to 7% at every corner.
+
+The ladder's ratio from its AC fit
+   The first ladder fit took the ratio from the AC response and read 0.5025, which put the model's ``vout`` 6 mV low. The ratio and the resistance now come from the ladder's operating point, and the AC fit gives only the tap's pole.
+
+The input path above 50 MHz
+   Two poles fit the input path's transconductance to an rms log error of 0.14 up to 100 MHz at tt and 0.17 to 0.18 at ss_cold and ff_low_supply, over the bound that the bench sets. Up to 50 MHz the error is 0.04 to 0.06. The loop crosses unity at 1 to 2 MHz, so the input path is fitted to 50 MHz and the other paths to 100 MHz.
+
+Figures of ``signoff sim signoff/gruldo.toml model --corner CORNER``, the model against the extracted core with the pass device and ladder from their schematics:
+
+==============  ==============  ==============  ============  ============  ==============  ==============
+Corner          Undershoot,     Undershoot,     Error (%)     Gate swing,   PM 50 uA /      psrr 10 kHz
+                model (mV)      transistors                   model / tr.   5 mA, model     model (dB)
+==============  ==============  ==============  ============  ============  ==============  ==============
+tt              103.1           97.8            5.4           379 / 375     77.4 / 92.0     48.7
+ss_cold         94.3            88.0            7.2           335 / 333     81.9 / 93.0     44.6
+ff_hot          123.3           117.1           5.3           459 / 453     82.0 / 90.8     49.5
+ff_low_supply   128.1           122.8           4.3           464 / 459     78.2 / 92.9     47.1
+==============  ==============  ==============  ============  ============  ==============  ==============
+
+The transistors' undershoot here comes from the core, pass device and ladder alone with the 100 pF load, and reads 0.4 to 5 mV above the step bench of the whole regulator. The model's phase margin reads 3 to 7 degrees above the loop bench, and its rejection at 10 kHz within 0.2 dB of the psrr bench. The stretch row for the model's undershoot, 80 mV, is missed at every corner, because the model follows the transistors.
+
+The circuit fault of the model
+   pass_length_slip enters the pass device at L=0.5 in place of 0.15. At tt the model reads 220.6 mV against 165.9 mV on the transistors (33%), because the model's gate capacitance and coupling are fitted at one operating point and the long device's gate capacitance changes far more between 50 uA and 5 mA. At ss_cold and ff_low_supply the gate node's fit fails and the bench stops. Two other slips in the pass cell, the damping capacitor returned to ``vss`` and the damping resistor returned to ``vout``, stop the bench at the gate node's fit at tt, with no figure, and the pass device's body on ``vout`` stops it at the pass device's fit.
+
+Test controller
+---------------
+
+The flow wrote into HOME
+   The stock flow's first run with an empty HOME left ``.klayout`` and ``.local/state/yosys/history`` there, outside ``build/``. ``scripts/ctrl_flow.py`` now points HOME at ``home`` inside its work folder for every tool it starts, and HOME and ``$FLOW_HOME`` stay unchanged.
+
+The platform's DRC deck asked for four threads
+   The sky130hd KLayout deck of the flow sets ``threads(4)``, more than the flow may use. The script runs a copy with ``threads(1)`` through ``KLAYOUT_DRC_FILE`` and fails unless the copy held exactly one threads line.
+
+Slack by corner
+   This OpenROAD builds OpenSTA on scenes, so ``sta::find_corner`` is missing ("invalid command name") and ``report_worst_slack`` takes no corner. ``flow/corner_slack.tcl`` uses ``sta::find_scene`` and ``sta::worst_slack_scene``. Its worst over both corners equals the flow's own metrics (9.0726 ns setup, 0.1585 ns hold, ``make ctrl-flow``). The worst setup slack is the 10 ns bound from ``por_n`` to the reset pins. The worst path clocked by ``tck`` has 43.0 ns.
+
+A declared-low por_n hides the missing reset in the RTL only
+   With ``por_n`` declared low, the RTL's ``negedge`` reset never fired and all three enables stayed unknown. The netlist's flip-flop primitives reset on the level and read 0, so a test of the netlist alone would pass. The reset test starts ``por_n`` at X and drives it low at 1 ns. With ``por_n`` never falling it counts 3 unknowns in each view (``python3 scripts/ctrl_sim.py reset`` on a copy of the test).
+
+Icarus and SystemVerilog variables
+   A ``string`` declared with an initial value inside a ``foreach`` was set once only (a warning), and ``automatic`` there is not supported ("sorry: Overriding the default variable lifetime"). The declaration moved out of the loop. ``%t`` prints in the 1 ps precision unless ``$timeformat(-9, 0, " ns", 0)`` is set.
+
+Key windows that overlap
+   A5C3 starts and ends with a one. Without the clear on a match, a key followed by its first 15 bits would match again, so the testbench sends that and expects no step. Each test word follows 16 zeros, so no window that overlaps a previous word can match.
+
+Slips that the testbench catches
+   Ten slips in the RTL were tried on copies, and each was caught with 4 to 32 failures: the ``pg`` condition dropped, the key compared 15 bits wide, compared one cycle late or shifted in LSB first, no clear after a match, ``por_n`` or ``rst_n`` left out of the reset, no reset on the key register, a one-flop synchroniser or ``pg`` used directly, and the mode order swapped. The planted fault ctrl_pg_ignored is the first of them.
+
+Tester's mode sequence
+----------------------
+
+meas read a vector name that began with "at" as its keyword
+   In the mode-sequence bench, ``meas tran offset_atest max atest_from_vout`` failed with "bad syntax, equal sign missing", because meas read the leading ``at`` as its ``at=`` keyword. The vector is now ``vout_on_atest``. The bench marks every measure before it runs and refuses the run if one keeps its mark.
+
+A window past the end of a run reads zero
+   A ``meas ... avg`` whose window starts after the last time point clips the window and prints 0 with no error. The mode-sequence bench checks that the transient reached its end time before it measures anything.
+
+Loop-gain mode with the meter alone takes vout to vin
+   ``atest`` is held only by the 10 MOhm and 20 pF meter, which offset mode leaves at ``vref`` plus the offset (0.599 V). Once the key opens the loop, ``atest`` decays by about 3 mV/us and the open loop takes ``vout`` from 0.6 V to ``vin`` in 6.5 us. On the way, ``vout`` passes 1.2 V, where the gap between ``g1`` and the tap crosses zero. The bench therefore measures the gap only after ``vout`` has reached ``vin`` (extracted, tt).
+
+The 50 uA sink takes vout below ground in leakage mode
+   With the pass device off, the load and the ladder discharge the output at 0.57 V/us, so ``vout`` falls from ``vin`` to ground in about 3 us, and the ideal current sink would then pull it below ground. The bench shifts the last key 0.65 us after leakage mode starts, and ``vout`` is still 0.61 V when normal mode returns. ``pg`` is high again 0.7 us after that key's match.
+
+The amplifier pulls against the leakage switch
+   In leakage mode the tap still drives ``g1``, so as ``vout`` falls the amplifier pulls the gate down against the leakage switch. The gate sits 1.6 mV under ``vin`` 0.3 us into the mode and 37 mV under it 2.2 us in (extracted, tt, 42 mV on the schematic). That is well inside the 0.15 V that the amplifier alone leaves under ``vin``.
+
+The power-good trip bench lost its bias cell
+   Once the core became one drawn cell, ``benches/pg_trip.sp`` still placed ``gruldo_bias`` alone, which signoff no longer serves ("unknown subckt"), so ``make crossings`` could not run it. The bench now places the whole core for its bias and power-on reset, with the amplifier's feedback held at ``vref``. With the extracted core the comparator falls at 1.0101 to 1.0139 V and rises at 1.1257 to 1.1299 V at tt, ss_cold and ff_hot (``signoff sim signoff/crossings/gruldo_crossings.toml pg_trip --corner tt,ss_cold,ff_hot --samples 0``), inside the ranges measured on the schematic.
+
 Core layout
 -----------
 

@@ -32,7 +32,7 @@ The input pair of the error amplifier, and the pair of the power-good comparator
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/gruldo.toml` of CI, with the drawn core (bias, error amplifier, test switches) simulated from its extracted layout (capacitance only) and the pass device, ladder, comparator and controller from their schematics (xschem netlists with estimated wire loads, the controller at transistor level from the kit's cell SPICE). ff_low_supply is a corner of the project's own (ff, 1.62 V, 100 C, resistors and capacitors high), at which every row runs. There is no model yet.
+Every figure below comes from the run `signoff run signoff/gruldo.toml` of CI, with the drawn core (bias, error amplifier, test switches) simulated from its extracted layout (capacitance only) and the pass device, ladder, comparator and controller from their schematics (xschem netlists with estimated wire loads, the controller at transistor level from the kit's cell SPICE). ff_low_supply is a corner of the project's own (ff, 1.62 V, 100 C, resistors and capacitors high), at which every row runs. The model rows compare `model/gruldo.va`, fitted at each corner from block runs of the extracted core, the pass cell and the ladder, with those transistors on the same load step.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_low_supply |
 |---|---|---|---|---|---|
@@ -48,8 +48,24 @@ Every figure below comes from the run `signoff run signoff/gruldo.toml` of CI, w
 | Settled error stepping loads (mV) | at most 24 | 3.2 | 4.3 | 2.6 | 3.5 |
 | Bias ready from the start of the ramp (us) | at most 20 | 11.7 | 15.8 | 11.0 | 11.3 |
 | Regulator ready from the start of the ramp (us) | at most 50 | 16.4 | 22.3 | 14.8 | 16.9 |
+| Undershoot, model / transistors of the model bench (mV) | model at most 80, stretch | MU_TT | MU_SS | MU_FF | MU_FL |
+| Model against transistors on undershoot (%) | at most 20 | ME_TT | ME_SS | ME_FF | ME_FL |
+| Gate swing on the step, model / transistors (mV), printed | | GS_TT | GS_SS | GS_FF | GS_FL |
 
-Power good stays high through every step, is never high with `vout` under 1.00 V during start-up, and drops in offset mode, at every corner. Every transistor row is met at each corner where the specification holds it. The stretch row at 1 MHz is missed at ss_cold and ff_low_supply and gates nothing. The rows still open (the model, the controller's benches and flow, and the tester's mode sequence at transistor level) are listed in `signoff/pending` with their reasons, and CI prints that file on every run.
+Power good stays high through every step, is never high with `vout` under 1.00 V during start-up, and drops in offset mode, at every corner. Every row of the specification is met at each corner where it holds. The stretch rows are missed where shown and gate nothing. `signoff/pending` is empty.
+
+| Controller and tester's sequence | Limit | Figure |
+|---|---|---|
+| Testbench failures, RTL and netlist (`ctrl_bench`) | 0 | CTRL_BENCH |
+| Unknown outputs after reset, RTL and netlist (`ctrl_reset`) | 0 | CTRL_RESET |
+| Worst setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | CTRL_SLACK |
+| Routing and design-rule violations after the stock flow | 0 | CTRL_VIOL |
+| Offset mode by key, vout less vref / atest less vout (mV) | 12 / 1 | SEQ_OFFSET |
+| Loop-gain mode by key, g1 less atest / g1 apart from the tap (mV) | 1 / at least 12 | SEQ_LOOP |
+| Leakage mode by key, gate below vin / vout at the end (mV) | 150 / 1000 | SEQ_LEAK |
+| Normal again by key, vout less 1.200 V (mV), pg high | 24, 1 | SEQ_NORMAL |
+
+The controller's rows come from Icarus and the stock OpenROAD flow, and the sequence rows from the whole regulator at tt with the controller at transistor level. The datasheet, `doc/datasheet.rst`, lists every figure with its view and the run that made it.
 
 The drawn core passes its own run, `signoff run signoff/core.toml`, with no DRC error in the kit's KLayout deck or in Magic's rules, an LVS match, and its bias ready from the start of a 10 us ramp in 11.7 us at tt, 15.8 us at ss_cold and 10.9 us at ff_hot (extracted), with the pass device, a 120 kOhm ladder and the 100 pF load drawn from kit devices around it. It covers 37,805 um2.
 
@@ -63,7 +79,7 @@ The plot is made by `make step-plot` from the schematic at tt.
 
 ## Commands
 
-You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Yosys with read_slang, Magic, Netgen, KLayout with its Python module, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Yosys with read_slang, Magic, Netgen, KLayout with its Python module, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 To run the main job, the whole regulator stepping loads at tt with a plot of `vout` in `doc/step_tt.png`:
 
@@ -77,9 +93,9 @@ To run the tests:
 make test
 ```
 
-`make all` builds the xschem netlists, draws the core in Magic (`build/layout`), writes the core's netlists for LVS and for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE. `signoff run signoff/core.toml` checks the drawn core alone (DRC, LVS, extraction and its start-up bench), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted core. `bash .ci/run` does all of this from a clean build, as CI does. A whole run of `.ci/run` from a clean clone took 897 s (15 minutes) on 8 cores, of which the core's configuration took about 20 s, the benches of the whole regulator 782 s and its planted fault 92 s.
+`make all` builds the xschem netlists, draws the core in Magic (`build/layout`), writes the core's netlists for LVS and for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml` checks the drawn core alone (DRC, LVS, extraction and its start-up bench), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted core. `bash .ci/run` does all of this from a clean build, as CI does. A whole run of `.ci/run` from a clean clone took 897 s (15 minutes) on 8 cores, of which the core's configuration took about 20 s, the benches of the whole regulator 782 s and its planted fault 92 s.
 
-These runs are kept outside CI, and their results are in the design notes:
+These runs are kept outside CI, or repeat a part of it, and their results are in the design notes:
 
 | Target | What it runs |
 |---|---|
@@ -87,6 +103,11 @@ These runs are kept outside CI, and their results are in the design notes:
 | `make supply-ramp`, `make supply-dip` | start-up on a 1 ms ramp, and a dip of `vin` to 1.2 V for 20 us, at tt |
 | `make loop-probe` | a Middlebrook probe in the normal-mode loop, to compare with the loop bench |
 | `make core-plot` | the picture of the drawn core in `doc/core_layout.png` |
+| `make model-plot` | the model bench at tt, with `vout` and the gate on the load step, model against transistors, in `doc/step_model_tt.png` |
+| `make startup-plot`, `make loop-plot`, `make psrr-plot` | start-up, loop gain at 50 uA and 5 mA, and supply rejection at tt on the extracted core, plotted in `doc/` |
+| `make datasheet` | fills the tables of `doc/datasheet.rst` from `build/signoff/gruldo` and `build/signoff/core` after a sign-off run |
+| `make ctrl-bench`, `make ctrl-reset` | the controller's testbench and reset test in Icarus, on the RTL and on the synthesised netlist |
+| `make ctrl-flow` | the stock OpenROAD flow on the controller at the slow and fast corners with a 5% derate, in `build/ctrl/flow` |
 
 ## Layout of the repository
 
@@ -96,8 +117,10 @@ These runs are kept outside CI, and their results are in the design notes:
 | spice | hand-written levels above them: `gruldo_core` and the macro `gruldo` |
 | layout | the Magic Tcl script that draws the core |
 | rtl, synth | the test controller and its Yosys script |
-| benches | ngspice testbenches, one per bench of the sign-off configurations, and the crossing, supply and loop-probe benches |
+| model | the Verilog-A model of the regulator |
+| flow | the controller's OpenROAD configuration, constraints and slack report |
+| benches | ngspice testbenches, one per bench of the sign-off configurations, the crossing, supply and loop-probe benches, the model's block runs (`benches/model`) and the controller's SystemVerilog testbenches (`benches/ctrl`) |
 | signoff | the configurations of the whole regulator and of the core, the locked limits, the pending list, and the crossing corners |
-| scripts | the controller's SPICE converter, its state holder for operating-point benches, the start-up, supply-event and crossing measurements, and the layout picture |
+| scripts | the controller's SPICE converter, state holder, Icarus runner and flow script, the model's fits, the start-up, supply-event and crossing measurements, the datasheet tables and the plots |
 | tests | pytest tests, their inputs in `tests/cases`, and planted faults in `tests/faults` |
-| doc | design review, design notes and plots |
+| doc | datasheet, design review, design notes and plots |
