@@ -25,7 +25,7 @@ module gruldo_model(vin, vss, vref, vout, tap, fb, gate);
   // Amplifier, Cc path into the split node
   parameter real coupling = 4e-12 from [0:inf);
   parameter real split_tau = 30e-9 from [0:inf);
-  parameter real upper_current = 1 from (0:inf);
+  parameter real upper_current = 10e-6 from (0:inf);   // the fold source current that the upper device carries at rest
   parameter real upper_tau = 0.3e-9 from [0:inf);
   parameter real feedthrough = 0;
 
@@ -79,6 +79,7 @@ module gruldo_model(vin, vss, vref, vout, tap, fb, gate);
     // Cc current through the split node and the upper device
     // The upper device's transconductance follows its current, so the split node speeds up as Cc pulls on it
     upper_total = upper_current - scale * V(split_node, vss);
+    // Keep the log finite if Cc turns the upper device off
     if (upper_total < 40e-3 * upper_current)
       upper_total = 1e-3 * upper_current * ln(1 + exp(upper_total / (1e-3 * upper_current)));
     I(split_node, vss) <+ scale * V(split_node, vss) - ddt(split_tau * upper_current * ln(upper_total / upper_current)) - coupling * ddt(V(vout, vss));
