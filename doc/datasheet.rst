@@ -93,7 +93,7 @@ In loop-gain mode, ``vout`` is set by the level on ``atest``, so drive ``atest``
 
 In leakage mode, the current from ``vin`` into ``vout`` is the pass device's leakage, which you measure with ``vout`` held by the tester.
 
-Only the step into offset mode has been simulated through the key at transistor level. The loop and supply-rejection testbenches hold the controller's flip-flops in the wanted state, and the testbench that steps a tester through every mode and back to normal is not built yet.
+The testbench ``mode_sequence`` shifts the key four times at 10 MHz through the controller at transistor level, with the whole regulator at tt on the extracted core, and checks each mode on the way (rows ``sequence_*``). It shows that you should shift the key out of leakage mode within about 2 us, with a 50 uA load, if you want ``vout`` to restart from above 0.6 V. The loop and supply-rejection testbenches hold the controller's flip-flops in the wanted state instead of shifting the key.
 
 Figures
 -------
@@ -462,6 +462,8 @@ model                                    The Verilog-A model of the regulator
 
 .. datasheet-tables-end
 
+Two stretch rows are missed, and neither gates sign-off. Supply rejection at 1 MHz falls just short of 20 dB at ss_cold and ff_low_supply. At 1 MHz the loop gain is near unity (the loop crosses over at 1.3 to 2.0 MHz at 5 mA), so little of the loop's rejection is left there, and no circuit change was made for this row. The model's undershoot is above 80 mV at every corner because the model follows the transistors, which stay within the 150 mV row.
+
 Plots
 -----
 
@@ -479,7 +481,7 @@ Plots
 
 .. figure:: step_model_tt.png
 
-   Load steps from 50 uA to 5 mA at tt on the transistors and on the model, made by ``make model-plot``. On the transistors the core is extracted and the rest of the regulator is schematic.
+   A load step from 50 uA to 5 mA in 100 ns at tt, ``vout`` and the gate, on the transistors and on the model, made by ``make model-plot`` (``signoff sim signoff/gruldo.toml model --corner tt``). The transistors are the extracted core, the pass device and the ladder, with the pass device and ladder from their schematics. The model is fitted at tt from block runs of the same three cells.
 
 .. figure:: core_layout.png
 
@@ -490,6 +492,6 @@ Departures from the specification
 
 The input pair of the error amplifier, and the pair of the power-good comparator, are pfet_01v8_lvt with their bodies on the tail, where the specification names pfet_01v8. A plain pfet_01v8 pair (W=40, L=1.5) needs 1.16 V from source to gate at ss, -20 C and 6 uA, so its tail would sit at 1.76 V, above the 1.62 V supply, and no size rescues it (W=200, L=4 still needs 1.14 V). The lvt pair leaves 0.39 V of tail headroom at that corner. These are device operating points from the schematic.
 
-In every simulation of the whole regulator the test controller is its Yosys netlist at transistor level, built from the kit's SPICE of the sky130_fd_sc_hd cells. It has no routing parasitics, because the controller's run through the OpenROAD flow is not built yet.
+In every simulation of the whole regulator the test controller is its Yosys netlist at transistor level, built from the kit's SPICE of the sky130_fd_sc_hd cells. It has no routing parasitics. The controller is also placed and routed alone by the stock OpenROAD flow (rows ``flow_setup``, ``flow_hold`` and ``flow_violations``), but that layout is not extracted into the regulator's runs.
 
 Only the core is drawn. The pass device, the ladder and the power-good comparator have no layout yet and are simulated from their schematics with estimated wire loads, so the macro has no layout of its own.
