@@ -128,7 +128,7 @@ Model
 The model, ``model/gruldo.va``, is fitted at each corner by ``scripts/model_bench.py`` from block runs of the extracted core loaded by the pass cell, the pass cell alone and the ladder (``benches/model``). The amplifier is held at its 5 mA operating point by a servo on ``fb`` that is open above DC, and its gate is read against a drive on ``fb``, on ``vout``, on ``vin`` and against a current into the gate. Each path into the gate is then fitted against the measured gate admittance, so no path's fit leans on another's. The pass device's current is fitted over a grid of gate and drain voltages, and its gate-to-``vout`` coupling (Cgd and the damping network) from its own AC run.
 
 A linear Cc path read the undershoot 28% high
-   With every path linear, the model read 125.7 mV at tt against 97.8 mV on the transistors, while a 0.5 mA step at 5 mA read 2.28 mV against 2.46 mV. The small-signal fit was right and the large step was not. On the step, Cc pulls about 17 uA out of the split node, against about 10 uA of bias in the upper mirror device, whose transconductance then rises with its current and speeds up the split node. The model now writes the split node's charge as ``tau I0 ln(I0 + i)``, with ``I0`` the upper device's bias. That bias is the fold source's current, which is also the largest current the amplifier can source, so it is taken from the output-current sweep. The error is now 4 to 7% at every corner.
+   With every path linear, the model read 125.7 mV at tt against 97.8 mV on the transistors, while a 0.5 mA step at 5 mA read 2.28 mV against 2.46 mV. The small-signal fit was right and the large step was not. On the step, Cc pulls about 17 uA out of the split node, against about 10 uA of bias in the upper mirror device, whose transconductance then rises with its current and speeds up the split node. The model now writes the split node's charge as ``tau I0 ln(I0 + i)``, with ``I0`` the upper device's bias. That bias is the fold source's current, which is also the largest current the amplifier can source, so it is taken from the output-current sweep. With the branch and clamp below, the error is 3.0 to 4.3% at every corner.
 
 The ladder's ratio from its AC fit
    The first ladder fit took the ratio from the AC response and read 0.5025, which put the model's ``vout`` 6 mV low. The ratio and the resistance now come from the ladder's operating point, and the AC fit gives only the tap's pole.
@@ -136,22 +136,31 @@ The ladder's ratio from its AC fit
 The input path above 50 MHz
    Two poles fit the input path's transconductance to an rms log error of 0.14 up to 100 MHz at tt and 0.17 to 0.18 at ss_cold and ff_low_supply, over the bound that the bench sets. Up to 50 MHz the error is 0.04 to 0.06. The loop crosses unity at 1 to 2 MHz, so the input path is fitted to 50 MHz and the other paths to 100 MHz.
 
-Figures of ``signoff sim signoff/gruldo.toml model --corner CORNER``, the model against the extracted core with the pass device and ladder from their schematics:
+The gate seen through the upper device
+   With the gate near its floor, the upper mirror device leaves saturation and the gate sees the split node (about 5.6 pF) through the device's channel (about 1.5 kOhm). A conductance and a capacitance fitted that to an rms log error of 0.26, so the bench stopped. The gate node now has a series branch to a node behind it, which the fit leaves near 40 fF behind 350 kOhm when the device is saturated.
+
+The swing clamp took the light-load gain at ff_hot
+   The first clamp held the gate with a fixed 0.3 mS past each edge of the swing, on a 10 mV softplus. At 50 uA and ff_hot the gate rests 27 mV inside the ceiling, and the clamp there was 150 times the gate conductance, so the model's loop gain never reached unity. The edges are measured where the gain has fallen to 5% of its peak, so the clamp's conductance at an edge is now 19 times the gate conductance, and its current grows with the square of the overdrive. The model's phase margin at 50 uA and ff_hot is now 70.2 degrees against 68.2 on the loop bench. A clamp that grew exponentially stopped ngspice's operating point.
+
+Sweeps centred on the operating point
+   The swing sweep first covered 10 mV either side of the operating point, and the output-current sweep held the gate at its operating point. Where the gate rests at its floor, both missed the amplifier's linear range. The swing sweep now covers 100 mV either side in 0.2 mV steps, and the current sweep holds the gate at half of ``vin`` and is centred on its own zero of current.
+
+Figures of the model bench in the run ``signoff run signoff/gruldo.toml``, the model against the extracted core with the pass device and ladder from their schematics:
 
 ==============  ==============  ==============  ============  ============  ==============  ==============
 Corner          Undershoot,     Undershoot,     Error (%)     Gate swing,   PM 50 uA /      psrr 10 kHz
                 model (mV)      transistors                   model / tr.   5 mA, model     model (dB)
 ==============  ==============  ==============  ============  ============  ==============  ==============
-tt              103.1           97.8            5.4           379 / 375     77.4 / 92.0     48.7
-ss_cold         94.3            88.0            7.2           335 / 333     81.9 / 93.0     44.6
-ff_hot          123.3           117.1           5.3           459 / 453     82.0 / 90.8     49.5
-ff_low_supply   128.1           122.8           4.3           464 / 459     78.2 / 92.9     47.1
+tt              101.5           97.8            3.8           379 / 375     77.3 / 92.0     48.7
+ss_cold         91.7            88.0            4.2           335 / 333     81.7 / 93.0     44.6
+ff_hot          120.7           117.1           3.1           459 / 453     70.2 / 90.8     49.5
+ff_low_supply   126.4           122.8           3.0           464 / 459     78.0 / 92.9     47.1
 ==============  ==============  ==============  ============  ============  ==============  ==============
 
-The transistors' undershoot here comes from the core, pass device and ladder alone with the 100 pF load, and reads 0.4 to 5 mV above the step bench of the whole regulator. The model's phase margin reads 3 to 7 degrees above the loop bench, and its rejection at 10 kHz within 0.2 dB of the psrr bench. The stretch row for the model's undershoot, 80 mV, is missed at every corner, because the model follows the transistors.
+The transistors' undershoot here comes from the core, pass device and ladder alone with the 100 pF load, and reads 0.4 to 5 mV above the step bench of the whole regulator. The model's phase margin reads 2 to 5 degrees above the loop bench at 50 uA and 3 to 6 degrees above it at 5 mA, and its rejection at 10 kHz is within 0.2 dB of the psrr bench. The stretch row for the model's undershoot, 80 mV, is missed at every corner, because the model follows the transistors.
 
 The circuit fault of the model
-   pass_length_slip enters the pass device at L=0.5 in place of 0.15. At tt the model reads 220.6 mV against 165.9 mV on the transistors (33%), because the model's gate capacitance and coupling are fitted at one operating point and the long device's gate capacitance changes far more between 50 uA and 5 mA. At ss_cold and ff_low_supply the gate node's fit fails and the bench stops. Two other slips in the pass cell, the damping capacitor returned to ``vss`` and the damping resistor returned to ``vout``, stop the bench at the gate node's fit at tt, with no figure, and the pass device's body on ``vout`` stops it at the pass device's fit.
+   pass_length_slip enters the pass device at L=0.25 in place of 0.15. At ss_cold the gate at 5 mA then sits near the amplifier's floor, and the model reads 134.7 mV against 106.2 mV on the transistors (26.8%), with its rejection at 10 kHz down from 44.6 to 20.0 dB. The other corners agree within 8% (``signoff sim`` of the model bench on a patched copy). L=0.5 was tried first. It put the regulator into dropout at ss_cold and ff_low_supply, where the bench stopped at a fit, and signoff counts a stopped bench as no catch. Slips that the model follows within 7% at every corner: the pass device at W=800 or in pfet_01v8_hvt, L=0.18, and the gate's wire estimate entered as 20 pF (undershoot near 1 V on both). The damping capacitor returned to ``vss``, the damping resistor returned to ``vout`` and the body on ``vout`` stop the bench at a fit.
 
 Test controller
 ---------------

@@ -6,7 +6,7 @@
 module gruldo_model(vin, vss, vref, vout, tap, fb, gate);
   inout vin, vss, vref, vout, tap, fb, gate;
   electrical vin, vss, vref, vout, tap, fb, gate;
-  electrical pair, mirror, split_node, upper, damp;
+  electrical pair, mirror, split_node, upper, damp, behind;
 
   // Ladder
   parameter real ladder_resistance = 120e3 from (0:inf);
@@ -32,13 +32,15 @@ module gruldo_model(vin, vss, vref, vout, tap, fb, gate);
   // Gate node
   parameter real gate_conductance = 1.3e-7 from (0:inf);
   parameter real gate_capacitance = 0.4e-12 from [0:inf);
+  parameter real split_capacitance = 0 from [0:inf);
+  parameter real channel_resistance = 1e6 from (0:inf);
   parameter real gate_rest = 0.8;
   parameter real vin_rest = 1.8;
   parameter real supply_conductance = 0;
   parameter real supply_capacitance = 0.35e-12;
   parameter real gate_floor = 0.3;
   parameter real gate_headroom = 0.15;
-  parameter real clamp_conductance = 3e-4 from (0:inf);
+  parameter real edge_gain = 0.05 from (0:1);
   parameter real clamp_width = 0.01 from (0:inf);
 
   // Pass device
@@ -91,11 +93,19 @@ module gruldo_model(vin, vss, vref, vout, tap, fb, gate);
     I(gate, vss) <+ -supply_conductance * (V(vin, vss) - vin_rest) - supply_capacitance * ddt(V(vin, vss));
     I(gate, vss) <+ -feedthrough * ddt(V(vout, vss));
 
+    // Split node behind the upper device's channel, which the gate sees once the upper device leaves saturation
+    I(gate, behind) <+ V(gate, behind) / channel_resistance;
+    I(behind, vss) <+ split_capacitance * ddt(V(behind, vss));
+
     // Output swing
+    // The clamp current grows with the square of the overdrive past each edge. Its conductance at the
+    // edge is (1/edge_gain - 1) times the gate conductance, so the gain there is edge_gain of its peak,
+    // as the edges were measured.
     ceiling = V(vin, vss) - gate_headroom;
     over_ceiling = clamp_width * ln(1 + exp((V(gate, vss) - ceiling) / clamp_width));
     under_floor = clamp_width * ln(1 + exp((gate_floor - V(gate, vss)) / clamp_width));
-    I(gate, vss) <+ clamp_conductance * (over_ceiling - under_floor);
+    I(gate, vss) <+ (1 / edge_gain - 1) * gate_conductance / (clamp_width * ln(2))
+                    * (over_ceiling * over_ceiling - under_floor * under_floor);
 
     // Pass device coupling to vout
     I(gate, vout) <+ pass_gate_drain * ddt(V(gate, vout));

@@ -165,8 +165,11 @@ def measure(folder):
     figures["gate_swing_error"] = fit.percent_error(figures["gate_swing"], figures["gate_swing_transistors"])
 
     frequency, (light_tap, light_fb, heavy_tap, heavy_fb) = fit.read_complex(folder / "model_loop.dat", 4)
-    figures["pm_50u"] = fit.phase_margin(frequency, -light_tap / light_fb)
-    figures["pm_5m"] = fit.phase_margin(frequency, -heavy_tap / heavy_fb)
+    for name, ratio in (("pm_50u", -light_tap / light_fb), ("pm_5m", -heavy_tap / heavy_fb)):
+        if abs(ratio).max() < 1:
+            log(f"{name} not printed: the loop gain stays under 1, as when the gate rests past its swing")
+            continue
+        figures[name] = fit.phase_margin(frequency, ratio)
     frequency, (ripple,) = fit.read_complex(folder / "model_rejection.dat", 1)
     figures["psrr_10k"] = fit.rejection(frequency, ripple, 1e4)
     figures["psrr_1m"] = fit.rejection(frequency, ripple, 1e6)

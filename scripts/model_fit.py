@@ -136,8 +136,9 @@ def fit_amplifier(frequency, from_fb, from_vout, from_vin, gate_impedance, coupl
     band = frequency <= 1e8
     input_band = frequency <= 5e7
 
-    gate, gate_rms = _complex_fit(lambda p, s: p[0] * 1e-7 + s * p[1] * 1e-12, [1, 0.5], [1e-4, 0], [1e4, 100],
-                                  frequency[band], own[band], limit, "gate node")
+    gate, gate_rms = _complex_fit(
+        lambda p, s: p[0] * 1e-7 + s * p[1] * 1e-12 + s * p[2] * 1e-12 / (1 + s * p[2] * 1e-12 * p[3] * 1e3),
+        [1, 0.5, 0.1, 100], [1e-4, 0, 0, 1e-3], [1e4, 100, 1e3, 1e6], frequency[band], own[band], limit, "gate node")
     pair, pair_rms = _complex_fit(
         lambda p, s: p[0] * 1e-5 / ((1 + s * p[1] * 1e-9) * (1 + s * p[2] * 1e-9)),
         [10, 10, 1], [1e-3, 0, 0], [1e4, 1e4, 1e4], frequency[input_band], transconductance[input_band],
@@ -150,6 +151,7 @@ def fit_amplifier(frequency, from_fb, from_vout, from_vin, gate_impedance, coupl
 
     parameters = {
         "gate_conductance": gate[0] * 1e-7, "gate_capacitance": gate[1] * 1e-12,
+        "split_capacitance": gate[2] * 1e-12, "channel_resistance": gate[3] * 1e3,
         "transconductance": pair[0] * 1e-5, "pair_tau": max(pair[1], pair[2]) * 1e-9,
         "mirror_tau": min(pair[1], pair[2]) * 1e-9,
         "coupling": cc[0] * 1e-12, "split_tau": max(cc[1], cc[2]) * 1e-9,
@@ -182,8 +184,18 @@ def limited_current(difference, transconductance, source, sink):
 
 
 def fit_current_limit(difference, current, transconductance, limit=0.05):
-    """Source and sink limits of the output current, with gm from the small-signal fit."""
+    """Source and sink limits of the output current, with gm from the small-signal fit.
+
+    The sweep is centred on its own zero of current, because the gate is held away from its
+    operating point.
+    """
     scale = np.abs(current).max()
+    crossings = np.flatnonzero((current[:-1] <= 0) & (current[1:] > 0))
+    if len(crossings) != 1:
+        raise FitError("output current: the sweep does not cross zero once")
+    k = crossings[0]
+    centre = difference[k] - current[k] * (difference[k + 1] - difference[k]) / (current[k + 1] - current[k])
+    difference = difference - centre
 
     def residual(values):
         return (limited_current(difference, transconductance, *values) - current) / scale

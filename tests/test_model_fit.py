@@ -164,6 +164,20 @@ def test_current_limits_keep_their_sides(source, sink):
     assert fitted_sink == pytest.approx(sink, rel=0.02)
 
 
+def test_current_limits_find_their_own_centre():
+    difference = np.linspace(-0.3, 0.3, 121)
+    current = fit.limited_current(difference - 0.05, 88e-6, 10e-6, 13e-6)
+    source, sink, rms = fit.fit_current_limit(difference, current, 88e-6)
+    assert source == pytest.approx(10e-6, rel=0.02)
+    assert sink == pytest.approx(13e-6, rel=0.02)
+
+
+def test_current_limits_refuse_a_sweep_without_a_zero():
+    difference = np.linspace(-0.3, 0.3, 121)
+    with pytest.raises(fit.FitError, match="cross zero"):
+        fit.fit_current_limit(difference, 1e-6 + 0 * difference, 88e-6)
+
+
 # Ladder
 
 def test_ladder_fit_uses_its_operating_point():

@@ -18,6 +18,7 @@ Vbase base 0 {fb_op}
 Vsweep fb base 0
 Rhold gate hold 1e12
 Vhold hold 0 {gate_op}
+.csparam gate_middle={vdd / 2}
 
 .control
 set num_threads=1
@@ -25,10 +26,11 @@ set wr_singlescale
 set wr_vecnames
 
 * Sweep with the gate free
-dc vsweep -10m 10m 0.1m
+dc vsweep -0.1 0.1 0.2m
 wrdata amplifier_swing.dat v(gate)
 
-* Sweep with the gate held
+* Sweep with the gate held mid-range, where both output devices are saturated
+alter vhold dc = $&gate_middle
 alter rhold = 1m
 dc vsweep -0.3 0.3 0.005
 wrdata amplifier_current.dat i(vhold)
