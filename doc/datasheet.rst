@@ -111,7 +111,9 @@ extracted core, schematic periphery      The bias, error amplifier and test swit
                                          loads, and the controller is its synthesised netlist at transistor level.
 extracted core alone                     The drawn core from its extracted layout, with its next stages built from
                                          kit devices around it
-model                                    The Verilog-A model of the regulator
+model                                    The Verilog-A model of the regulator, fitted at that corner from block
+                                         runs of the extracted core, the pass cell and the ladder, and stepped
+                                         beside those transistors
 =======================================  ============================================================================
 
 .. datasheet-tables-begin
@@ -274,62 +276,62 @@ model                                    The Verilog-A model of the regulator
    * - Model against transistors on load-step undershoot, magnitude of the difference (``model_agreement``)
      - at most 20
      - %
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - 
+     - 3.795
+     - 4.247
+     - 3.070
+     - 2.969
+     - met
+     - model
      - ``signoff run signoff/gruldo.toml``
    * - Self-checking controller testbench, failed checks (``controller_bench``)
      - at most 0
      - 
-     - not measured
+     - 0
      - 
      - 
      - 
-     - not measured
-     - 
+     - met
+     - controller logic
      - ``signoff run signoff/gruldo.toml``
    * - Controller outputs that are unknown after reset (``controller_reset``)
      - at most 0
      - 
-     - not measured
+     - 0
      - 
      - 
      - 
-     - not measured
-     - 
+     - met
+     - controller logic
      - ``signoff run signoff/gruldo.toml``
    * - Worst setup slack, slow and fast corners, 5% derate (``flow_setup``)
      - at least 0
      - ns
-     - not measured
+     - 9.073
      - 
      - 
      - 
-     - not measured
-     - 
+     - met
+     - controller logic
      - ``signoff run signoff/gruldo.toml``
    * - Worst hold slack, slow and fast corners, 5% derate (``flow_hold``)
      - at least 0
      - ns
-     - not measured
+     - 0.1585
      - 
      - 
      - 
-     - not measured
-     - 
+     - met
+     - controller logic
      - ``signoff run signoff/gruldo.toml``
    * - Routing and DRC violations after the stock flow (``flow_violations``)
      - at most 0
      - 
-     - not measured
+     - 0
      - 
      - 
      - 
-     - not measured
-     - 
+     - met
+     - controller logic
      - ``signoff run signoff/gruldo.toml``
    * - Supply rejection at 1 MHz, 5 mA (``psrr_1m``, stretch)
      - at least 20
@@ -344,12 +346,12 @@ model                                    The Verilog-A model of the regulator
    * - Undershoot from the model, 50 uA to 5 mA with 100 ns edges (``model_undershoot``, stretch)
      - at most 80
      - mV
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - 
+     - 101.5
+     - 91.72
+     - 120.7
+     - 126.4
+     - missed
+     - model
      - ``signoff run signoff/gruldo.toml``
    * - Power good stays high through every legal load step (``pg_through_steps``)
      - at least 1
@@ -391,6 +393,86 @@ model                                    The Verilog-A model of the regulator
      - met
      - extracted core, schematic periphery
      - ``signoff run signoff/gruldo.toml``
+   * - Offset mode entered by key, vout less vref (the amplifier's offset), at most half the 24 mV output error because the ladder halves vout, magnitude (``sequence_offset_vout``)
+     - at most 12
+     - mV
+     - 1.055
+     - 
+     - 
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Offset mode entered by key, atest less vout, within the 1 mV of the offset-mode reading, magnitude (``sequence_offset_atest``)
+     - at most 1
+     - mV
+     - 0.1102
+     - 
+     - 
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Loop-gain mode entered by key, g1 less atest, within the 1 mV of the offset-mode reading, magnitude (``sequence_loop_g1``)
+     - at most 1
+     - mV
+     - 0.0009707
+     - 
+     - 
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Loop-gain mode entered by key, g1 apart from the ladder tap (zero in a closed loop) by more than half the 24 mV output error, least magnitude (``sequence_loop_open``)
+     - at least 12
+     - mV
+     - 322.0
+     - 
+     - 
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Leakage mode entered by key, gate below vin by less than the 0.15 V that the amplifier alone leaves, magnitude (``sequence_leak_gate``)
+     - at most 150
+     - mV
+     - 37.33
+     - 
+     - 
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Leakage mode entered by key, vout at the end of the mode (2.2 us) under its 50 uA load, below the power-good falling trip of 1.00 V (``sequence_leak_vout``)
+     - at most 1000
+     - mV
+     - 605.2
+     - 
+     - 
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Normal mode again by key after leakage mode, vout less 1.200 V, magnitude (``sequence_return_vout``)
+     - at most 24
+     - mV
+     - 1.949
+     - 
+     - 
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
+   * - Normal mode again by key after leakage mode, power good high (``sequence_return_pg``)
+     - at least 1
+     - 
+     - 1
+     - 
+     - 
+     - 
+     - met
+     - extracted core, schematic periphery
+     - ``signoff run signoff/gruldo.toml``
    * - Bias of the drawn core ready from the start of a 10 us supply ramp from 0 V, its next stages as load (``core_bias_startup``)
      - at most 20
      - us
@@ -411,42 +493,6 @@ model                                    The Verilog-A model of the regulator
      - Worst figure
      - Status
      - Reason
-   * - ``model_agreement``
-     - at most 20 %
-     - not measured
-     - not measured
-     - not measured
-     - the Verilog-A model and its model bench are not built yet
-   * - ``controller_bench``
-     - at most 0
-     - not measured
-     - not measured
-     - not measured
-     - the controller's self-checking Icarus testbench is not built yet. It must drive pg low and check that a key from normal mode is refused.
-   * - ``controller_reset``
-     - at most 0
-     - not measured
-     - not measured
-     - not measured
-     - the controller's reset test in Icarus is not built yet. It must drive por_n low from time zero (a start at X) so the asynchronous reset is seen.
-   * - ``flow_setup``
-     - at least 0 ns
-     - not measured
-     - not measured
-     - not measured
-     - the controller's OpenROAD flow script is not built yet
-   * - ``flow_hold``
-     - at least 0 ns
-     - not measured
-     - not measured
-     - not measured
-     - the controller's OpenROAD flow script is not built yet
-   * - ``flow_violations``
-     - at most 0
-     - not measured
-     - not measured
-     - not measured
-     - the controller's OpenROAD flow script is not built yet
    * - ``psrr_1m``
      - at least 20 dB
      - 22.93 dB at ff_hot
@@ -455,10 +501,10 @@ model                                    The Verilog-A model of the regulator
      - stretch row, which gates nothing
    * - ``model_undershoot``
      - at most 80 mV
-     - not measured
-     - not measured
-     - not measured
-     - the Verilog-A model for OpenVAF (two poles and a zero, output impedance, supply rejection, offset) is not built yet
+     - 91.72 mV at ss_cold
+     - 126.4 mV at ff_low_supply
+     - missed
+     - stretch row, which gates nothing
 
 .. datasheet-tables-end
 

@@ -48,22 +48,22 @@ Every figure below comes from the run `signoff run signoff/gruldo.toml` of CI, w
 | Settled error stepping loads (mV) | at most 24 | 3.2 | 4.3 | 2.6 | 3.5 |
 | Bias ready from the start of the ramp (us) | at most 20 | 11.7 | 15.8 | 11.0 | 11.3 |
 | Regulator ready from the start of the ramp (us) | at most 50 | 16.4 | 22.3 | 14.8 | 16.9 |
-| Undershoot, model / transistors of the model bench (mV) | model at most 80, stretch | MU_TT | MU_SS | MU_FF | MU_FL |
-| Model against transistors on undershoot (%) | at most 20 | ME_TT | ME_SS | ME_FF | ME_FL |
-| Gate swing on the step, model / transistors (mV), printed | | GS_TT | GS_SS | GS_FF | GS_FL |
+| Undershoot, model / transistors of the model bench (mV) | model at most 80, stretch | 101.5 / 97.8 | 91.7 / 88.0 | 120.7 / 117.1 | 126.4 / 122.8 |
+| Model against transistors on undershoot (%) | at most 20 | 3.8 | 4.2 | 3.1 | 3.0 |
+| Gate swing on the step, model / transistors (mV), printed | | 379 / 375 | 335 / 333 | 459 / 453 | 464 / 459 |
 
 Power good stays high through every step, is never high with `vout` under 1.00 V during start-up, and drops in offset mode, at every corner. Every row of the specification is met at each corner where it holds. The stretch rows are missed where shown and gate nothing. `signoff/pending` is empty.
 
 | Controller and tester's sequence | Limit | Figure |
 |---|---|---|
-| Testbench failures, RTL and netlist (`ctrl_bench`) | 0 | CTRL_BENCH |
-| Unknown outputs after reset, RTL and netlist (`ctrl_reset`) | 0 | CTRL_RESET |
-| Worst setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | CTRL_SLACK |
-| Routing and design-rule violations after the stock flow | 0 | CTRL_VIOL |
-| Offset mode by key, vout less vref / atest less vout (mV) | 12 / 1 | SEQ_OFFSET |
-| Loop-gain mode by key, g1 less atest / g1 apart from the tap (mV) | 1 / at least 12 | SEQ_LOOP |
-| Leakage mode by key, gate below vin / vout at the end (mV) | 150 / 1000 | SEQ_LEAK |
-| Normal again by key, vout less 1.200 V (mV), pg high | 24, 1 | SEQ_NORMAL |
+| Testbench failures, RTL and netlist (`ctrl_bench`) | 0 | 0 (101 checks in each view) |
+| Unknown outputs after reset, RTL and netlist (`ctrl_reset`) | 0 | 0 |
+| Worst setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 9.07 / 0.16 |
+| Routing and design-rule violations after the stock flow | 0 | 0 |
+| Offset mode by key, vout less vref / atest less vout (mV) | 12 / 1 | 1.05 / 0.11 |
+| Loop-gain mode by key, g1 less atest / g1 apart from the tap (mV) | 1 / at least 12 | 0.001 / 322 |
+| Leakage mode by key, gate below vin / vout at the end (mV) | 150 / 1000 | 37 / 605 |
+| Normal again by key, vout less 1.200 V (mV), pg high | 24, 1 | 1.95, 1 |
 
 The controller's rows come from Icarus and the stock OpenROAD flow, and the sequence rows from the whole regulator at tt with the controller at transistor level. The datasheet, `doc/datasheet.rst`, lists every figure with its view and the run that made it.
 
@@ -75,7 +75,11 @@ The picture is made by `make core-plot` from the GDS that `make all` draws.
 
 ![vout stepping loads at tt](doc/step_tt.png)
 
-The plot is made by `make step-plot` from the schematic at tt.
+The plot is made by `make step-plot` at tt, with the core extracted.
+
+![vout and the gate on the load step at tt, model against transistors](doc/step_model_tt.png)
+
+The plot is made by `make model-plot` from the model bench at tt, on the extracted core with the pass device and ladder from their schematics.
 
 ## Commands
 
@@ -93,7 +97,7 @@ To run the tests:
 make test
 ```
 
-`make all` builds the xschem netlists, draws the core in Magic (`build/layout`), writes the core's netlists for LVS and for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml` checks the drawn core alone (DRC, LVS, extraction and its start-up bench), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted core. `bash .ci/run` does all of this from a clean build, as CI does. A whole run of `.ci/run` from a clean clone took 897 s (15 minutes) on 8 cores, of which the core's configuration took about 20 s, the benches of the whole regulator 782 s and its planted fault 92 s.
+`make all` builds the xschem netlists, draws the core in Magic (`build/layout`), writes the core's netlists for LVS and for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml` checks the drawn core alone (DRC, LVS, extraction and its start-up bench), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted core. `bash .ci/run` does all of this from a clean build, as CI does. A whole run of `.ci/run` from a clean clone with an empty HOME took 1013 s (17 minutes) on 8 cores, of which the core's configuration took about 25 s, the rows of the whole regulator (its benches, the model at four corners, the controller's benches and flow and the tester's sequence) 781 s, and its three planted faults 207 s.
 
 These runs are kept outside CI, or repeat a part of it, and their results are in the design notes:
 
