@@ -123,7 +123,7 @@ The first circuit was then read as netlists and waveforms and run at crossings b
      - A small-signal model misses the undershoot by 22 to 30%.
      - serious
      - A large-signal pass device and a limited amplifier output in the model. The upper mirror device's transconductance also follows its current, which the linear model had read 28% high without.
-     - Row model_agreement on the bench ``model`` at every corner, and its printed gate swing within 1.2% of the transistors'.
+     - Row model_agreement on the bench ``model`` at every corner, and its printed gate swing within 1.3% of the transistors' (1.0% at tt).
    * - 20
      - A reset test that starts ``por_n`` low sees no edge of the asynchronous reset.
      - serious

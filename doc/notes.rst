@@ -157,7 +157,7 @@ ff_hot          120.7           117.1           3.1           459 / 453     70.2
 ff_low_supply   126.4           122.8           3.0           464 / 459     78.0 / 92.9     47.1
 ==============  ==============  ==============  ============  ============  ==============  ==============
 
-The transistors' undershoot here comes from the core, pass device and ladder alone with the 100 pF load, and reads 0.4 to 5 mV above the step bench of the whole regulator. The model's phase margin reads 2 to 5 degrees above the loop bench at 50 uA and 3 to 6 degrees above it at 5 mA, and its rejection at 10 kHz is within 0.2 dB of the psrr bench. The stretch row for the model's undershoot, 80 mV, is missed at every corner, because the model follows the transistors.
+The transistors' undershoot here comes from the core, pass device and ladder alone with the 100 pF load, and reads 0.4 to 5 mV above the step bench of the whole regulator. The model's phase margin reads 2 to 4 degrees above the loop bench at 50 uA and 4 to 6 degrees above it at 5 mA, and its rejection at 10 kHz is within 0.2 dB of the psrr bench. The stretch row for the model's undershoot, 80 mV, is missed at every corner, because the model follows the transistors.
 
 The circuit fault of the model
    pass_length_slip enters the pass device at L=0.25 in place of 0.15. At ss_cold the gate at 5 mA then sits near the amplifier's floor, and the model reads 134.7 mV against 106.2 mV on the transistors (26.8%), with its rejection at 10 kHz down from 44.6 to 20.0 dB. The other corners agree within 8% (``signoff sim`` of the model bench on a patched copy). L=0.5 was tried first. It put the regulator into dropout at ss_cold and ff_low_supply, where the bench stopped at a fit, and signoff counts a stopped bench as no catch. Slips that the model follows within 7% at every corner: the pass device at W=800 or in pfet_01v8_hvt, L=0.18, and the gate's wire estimate entered as 20 pF (undershoot near 1 V on both). The damping capacitor returned to ``vss``, the damping resistor returned to ``vout`` and the body on ``vout`` stop the bench at a fit.
