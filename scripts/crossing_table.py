@@ -2,66 +2,28 @@
 """Table of the bench runs at the crossings, with the status that signoff gave each row."""
 
 import argparse
-import csv
-import math
 import os
 import sys
-import tomllib
+
+import signoff_tables
+from signoff_tables import TableError, configuration_files, read_status_table
 
 COLUMNS = ["Crossing", "Bench", "Figure", "Value", "Limit", "Status", "Command"]
-
-
-class TableError(Exception):
-    pass
 
 
 def load_rows(config, root="."):
     """Every [[spec]] row of a configuration and of the files that it includes."""
     rows = {}
-    seen = set()
-
-    def read(path):
-        if path in seen:
-            return
-        seen.add(path)
-        full = os.path.join(root, path)
-        try:
-            with open(full, "rb") as handle:
-                data = tomllib.load(handle)
-        except FileNotFoundError:
-            raise TableError(f"{full}: no such file") from None
-        except tomllib.TOMLDecodeError as error:
-            raise TableError(f"{full}: unreadable ({error})") from None
-        include = data.get("include", [])
-        for name in [include] if isinstance(include, str) else include:
-            read(name)
+    for _, data in configuration_files(config, root):
         for row in data.get("spec", []):
             rows[row["name"]] = row
-
-    read(config)
     return rows
 
 
 def read_values(path):
     """Rows of signoff's spec/values.csv as (row, where, value, unit)."""
-    if not os.path.isfile(path):
-        raise TableError(f"{path}: no such file")
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None or header[:4] != ["row", "where", "value", "unit"]:
-            raise TableError(f"{path}: header is not row,where,value,unit")
-        values = []
-        for number, fields in enumerate(reader, start=2):
-            if len(fields) < 4:
-                raise TableError(f"{path}:{number}: {len(fields)} fields")
-            try:
-                value = float(fields[2])
-            except ValueError:
-                raise TableError(f"{path}:{number}: value {fields[2]!r} is not a number") from None
-            if not math.isfinite(value):
-                raise TableError(f"{path}:{number}: value {fields[2]} is not finite")
-            values.append((fields[0], fields[1], value, fields[3]))
+    values = [(entry["row"], entry["where"], entry["value"], entry["unit"])
+              for entry in signoff_tables.read_values(path, ["row", "where", "value", "unit"])]
     if not values:
         raise TableError(f"{path}: no rows")
     return values
@@ -69,22 +31,12 @@ def read_values(path):
 
 def read_verdicts(path):
     """Limit and status of each row in signoff's spec/table.md, by the row's about text."""
-    if not os.path.isfile(path):
-        raise TableError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line.strip() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise TableError(f"{path}: no rows")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    if header[:2] != ["Row", "Limit"] or header[-1] != "Status":
+    header, rows = read_status_table(path)
+    if header[1] != "Limit":
         raise TableError(f"{path}: header is not Row, Limit, ..., Status")
-    verdicts = {}
-    for number, line in enumerate(lines[2:], start=3):
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if not line.startswith("|") or len(cells) != len(header):
-            raise TableError(f"{path}:{number}: {len(cells)} cells for {len(header)} columns")
-        verdicts[cells[0]] = (cells[1], cells[-1])
-    return verdicts
+    if not rows:
+        raise TableError(f"{path}: no rows")
+    return {cells[0]: (cells[1], cells[-1]) for _, cells in rows}
 
 
 def expected_rows(rows, bench, crossing):

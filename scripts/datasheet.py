@@ -2,12 +2,12 @@
 """Datasheet tables from signoff's spec/values.csv."""
 
 import argparse
-import csv
 import fnmatch
-import math
 import os
 import sys
-import tomllib
+
+import signoff_tables
+from signoff_tables import TableError, configuration_files, read_status_table
 
 BEGIN_MARKER = ".. datasheet-tables-begin"
 END_MARKER = ".. datasheet-tables-end"
@@ -15,7 +15,7 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 STATUS_WORDS = ("met", "missed", "not measured")
 
 
-class DatasheetError(Exception):
+class DatasheetError(TableError):
     pass
 
 
@@ -30,29 +30,14 @@ class Config:
         self.rows = {}
         self.benches = {}
         self.drawn = []
-        self.read(path, set())
+        for name, data in configuration_files(path):
+            self.read(name, data)
         if self.name is None:
             self.name = os.path.splitext(os.path.basename(path))[0]
         if not self.corners:
             raise DatasheetError(f"{path}: no corners")
 
-    def read(self, path, seen):
-        if path in seen:
-            return
-        seen.add(path)
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except FileNotFoundError:
-            raise DatasheetError(f"{path}: no such file") from None
-        except tomllib.TOMLDecodeError as error:
-            raise DatasheetError(f"{path}: unreadable ({error})") from None
-
-        # Read included files first, as signoff does
-        include = data.get("include", [])
-        for name in [include] if isinstance(include, str) else include:
-            self.read(name, seen)
-
+    def read(self, path, data):
         if path == self.path:
             self.name = data.get("name")
         self.kind = self.kind or data.get("kind")
@@ -99,43 +84,13 @@ class Config:
 
 def read_values(path):
     """Rows of spec/values.csv as dictionaries with a float value."""
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: no such file")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = [name for name in VALUE_COLUMNS if name not in (reader.fieldnames or [])]
-        if missing:
-            raise DatasheetError(f"{path}: column {', '.join(missing)} missing")
-        values = []
-        for number, fields in enumerate(reader, start=2):
-            if None in fields or any(fields[name] is None for name in VALUE_COLUMNS):
-                raise DatasheetError(f"{path}:{number}: wrong number of fields")
-            try:
-                value = float(fields["value"])
-            except ValueError:
-                raise DatasheetError(f"{path}:{number}: value {fields['value']!r} is not a number") from None
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path}:{number}: value {fields['value']} is not finite")
-            values.append({**fields, "value": value, "line": number})
-    return values
+    return signoff_tables.read_values(path, VALUE_COLUMNS)
 
 
 def read_statuses(path):
     """Status of each row in signoff's spec/table.md, by the row's about text."""
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line.strip() for line in handle if line.strip()]
-    if len(lines) < 2:
-        raise DatasheetError(f"{path}: no table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    if header[0] != "Row" or header[-1] != "Status":
-        raise DatasheetError(f"{path}: header is not Row, ..., Status")
     statuses = {}
-    for number, line in enumerate(lines[2:], start=3):
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if not line.startswith("|") or len(cells) != len(header):
-            raise DatasheetError(f"{path}:{number}: {len(cells)} cells for {len(header)} columns")
+    for number, cells in read_status_table(path)[1]:
         words = [word for word in STATUS_WORDS if cells[-1].startswith(word)]
         if not words:
             raise DatasheetError(f"{path}:{number}: status {cells[-1]!r} not understood")
@@ -388,7 +343,7 @@ def main(argv=None):
         # Rewrite the generated region
         region, open_count = region_text(sources, rows, corners, pending)
         replace_region(args.doc, region)
-    except DatasheetError as error:
+    except TableError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
