@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Gruldo model bench"""
 
+import math
 import os
 import shutil
 import subprocess
@@ -70,7 +71,7 @@ def prepare(folder):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
 
-def block_runs(folder, vdd):
+def block_runs(folder):
     """Simulate the amplifier, pass device and ladder, and the transistors' load step."""
     with ThreadPoolExecutor(max_workers=2) as pool:
         step = pool.submit(run_deck, folder, "step.sp", ["step.dat"])
@@ -113,7 +114,7 @@ def fit_model(folder, vdd, operating):
     parameters.update(amplifier)
     log("amplifier fitted, rms log errors " + ", ".join(f"{name} {value:.3f}" for name, value in errors.items()))
     near = abs(frequency - 1e6).argmin()
-    parameters["input_capacitance"] = -fb_current[near].imag / (2 * 3.141592653589793 * frequency[near])
+    parameters["input_capacitance"] = -fb_current[near].imag / (2 * math.pi * frequency[near])
     if parameters["input_capacitance"] <= 0:
         raise fit.FitError("input capacitance: not positive")
 
@@ -131,7 +132,7 @@ def fit_model(folder, vdd, operating):
     log(f"output current limits {1e6 * source:.2f} uA out, {1e6 * sink:.2f} uA in, rms error {rms:.3f}")
 
     frequency, (vout_current,) = fit.read_complex(folder / "amplifier_output.dat", 1)
-    total = -vout_current[0].imag / (2 * 3.141592653589793 * frequency[0])
+    total = -vout_current[0].imag / (2 * math.pi * frequency[0])
     parameters["output_capacitance"] = total - coupling["pass_gate_drain"] - coupling["damping_capacitance"]
     if parameters["output_capacitance"] <= 0:
         raise fit.FitError("output capacitance: not positive")
@@ -185,7 +186,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         prepare(folder)
         log(f"block runs at {os.environ.get('SIGNOFF_CORNER', '?')}")
-        operating = block_runs(folder, vdd)
+        operating = block_runs(folder)
         parameters = fit_model(folder, vdd, operating)
         write_card(folder, parameters)
         log("model and transistors stepping 50 uA to 5 mA")
