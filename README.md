@@ -125,6 +125,6 @@ These runs are kept outside CI, or repeat a part of it, and their results are in
 | flow | the controller's OpenROAD configuration, constraints and slack report |
 | benches | ngspice testbenches, one per bench of the sign-off configurations, the crossing, supply and loop-probe benches, the model's block runs (`benches/model`) and the controller's SystemVerilog testbenches (`benches/ctrl`) |
 | signoff | the configurations of the whole regulator and of the core, the locked limits, the pending list, and the crossing corners |
-| scripts | the controller's SPICE converter, state holder, Icarus runner and flow script, the model's fits, the start-up, supply-event and crossing measurements, the datasheet tables and the plots |
+| scripts | the controller's SPICE converter, state holder, Icarus runner and flow script, the model's fits, the start-up, supply-event and crossing measurements, the readers of signoff's tables, the datasheet tables and the plots |
 | tests | pytest tests, their inputs in `tests/cases`, and planted faults in `tests/faults` |
 | doc | datasheet, design review, design notes and plots |
