@@ -65,7 +65,7 @@ Power good stays high through every step, is never high with `vout` under 1.00 V
 | Leakage mode by key, gate below vin / vout at the end (mV) | 150 / 1000 | 37 / 605 |
 | Normal again by key, vout less 1.200 V (mV), pg high | 24, 1 | 1.95, 1 |
 
-The controller's rows come from Icarus and the stock OpenROAD flow, and the sequence rows from the whole regulator at tt with the controller at transistor level. The datasheet, `doc/datasheet.rst`, lists every figure with its view and the run that made it.
+These rows come from the same run. The controller's rows come from Icarus and the stock OpenROAD flow, and the sequence rows from the whole regulator at tt, with the core extracted and the controller at transistor level. The datasheet, `doc/datasheet.rst`, lists every figure with its view and the run that made it.
 
 The drawn core passes its own run, `signoff run signoff/core.toml`, with no DRC error in the kit's KLayout deck or in Magic's rules, an LVS match, and its bias ready from the start of a 10 us ramp in 11.7 us at tt, 15.8 us at ss_cold and 10.9 us at ff_hot (extracted), with the pass device, a 120 kOhm ladder and the 100 pF load drawn from kit devices around it. It covers 37,805 um2.
 
