@@ -97,7 +97,7 @@ To run the tests:
 make test
 ```
 
-`make all` builds the xschem netlists, draws the core in Magic (`build/layout`), writes the core's netlists for LVS and for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml` checks the drawn core alone (DRC, LVS, extraction and its start-up bench), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted core. `bash .ci/run` does all of this from a clean build, as CI does. A whole run of `.ci/run` from a clean clone with an empty HOME took 1013 s (17 minutes) on 8 cores, of which the core's configuration took about 25 s, the rows of the whole regulator (its benches, the model at four corners, the controller's benches and flow and the tester's sequence) 781 s, and its three planted faults 207 s.
+`make all` builds the xschem netlists, draws the core in Magic (`build/layout`), writes the core's netlists for LVS and for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml` checks the drawn core alone (DRC, LVS, extraction and its start-up bench), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted core. `bash .ci/run` does all of this from a clean build, as CI does. Three whole runs of `.ci/run` from a clean clone with an empty HOME took 1003 to 1362 s (17 to 23 minutes) on 8 cores. In the 1013 s run, the core's configuration took about 25 s, the rows of the whole regulator (its benches, the model at four corners, the controller's benches and flow and the tester's sequence) 781 s, and its three planted faults 207 s.
 
 These runs are kept outside CI, or repeat a part of it, and their results are in the design notes:
 
