@@ -3,7 +3,7 @@ Gruldo core start-up
 * 10 us supply ramp from 0 V
 Vin vin 0 pwl(0 0 10u {vdd})
 
-Xcore vin 0 vref vout fb atest gate offset_en loop_en leak_en vbp por_n gruldo_core
+Xcore vin 0 vref vout fb atest gate offset_en loop_en leak_en vbp por_n g1 nres pordly gruldo_core
 
 * Reference through its source impedance
 Vref_source vref_source 0 0.6
@@ -45,10 +45,10 @@ Vpg pg por_n 0
 
 .control
 set num_threads=1
-save vin vout pg xcore.nres
+save vin vout pg nres
 tran 10n 40u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vin) v(vout) v(pg) v(xcore.nres)
+wrdata startup.dat v(vin) v(vout) v(pg) v(nres)
 .endc
 .end

@@ -10,7 +10,7 @@ Vtdi tdi_source 0 0
 Iload vout 0 {iload}
 
 * Start with the bias running and the controller held in reset by the power-on delay, which runs longer than 3 us
-.ic v(xdut.xcore.pordly)=0
+.ic v(xdut.pordly)=0
 
 * Tighten truncation control: with the default, 10 ns trapezoidal steps ring and can flip
 * a controller latch as the power-on reset releases

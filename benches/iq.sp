@@ -8,7 +8,7 @@ Vtck tck_source 0 0
 Vtdi tdi_source 0 0
 Iload vout 0 50u
 
-.ic v(xdut.xcore.pordly)=0
+.ic v(xdut.pordly)=0
 
 * Take the current from a transient, after the power-on delay has released the controller
 * Tighten truncation control: with the default, 10 ns trapezoidal steps ring and can flip

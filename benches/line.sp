@@ -9,7 +9,7 @@ Vtck tck_source 0 0
 Vtdi tdi_source 0 0
 Iload vout 0 5m
 
-.ic v(xdut.xcore.pordly)=0
+.ic v(xdut.pordly)=0
 
 * Tighten truncation control: with the default, 10 ns trapezoidal steps ring and can flip
 * a controller latch as the power-on reset releases

@@ -30,7 +30,7 @@ Vtdi3 tdi3 tdi4 pwl(0 0 1n {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 
 Vtdi4 tdi4 0 pwl(0 0 1n {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 301n 0 500n 0 501n {vdd}
 + 600n {vdd} 601n 0 700n 0 701n {vdd} 1000n {vdd} 1001n 0 1400n 0 1401n {vdd} 1600n {vdd} 1601n 0) td={key4}
 
-.ic v(xdut.xcore.pordly)=0
+.ic v(xdut.pordly)=0
 
 * Tighten truncation control: with the default, one step spans a whole clock edge and the key
 * register loses bits to a race that the circuit does not have
@@ -38,11 +38,11 @@ Vtdi4 tdi4 0 pwl(0 0 1n {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 301
 
 .control
 set num_threads=1
-save vout atest vref pg vin xdut.xcore.g1 xdut.fb xdut.gate xdut.offset_en xdut.loop_en xdut.leak_en
+save vout atest vref pg vin xdut.g1 xdut.fb xdut.gate xdut.offset_en xdut.loop_en xdut.leak_en
 tran 10n $&finish
 set wr_singlescale
 set wr_vecnames
-wrdata mode_sequence.dat v(vout) v(atest) v(vref) v(pg) v(xdut.xcore.g1) v(xdut.fb) v(xdut.gate)
+wrdata mode_sequence.dat v(vout) v(atest) v(vref) v(pg) v(xdut.g1) v(xdut.fb) v(xdut.gate)
 + v(xdut.offset_en) v(xdut.loop_en) v(xdut.leak_en)
 
 * Refuse a run that stopped short, because meas clips a window past the end without an error
@@ -91,8 +91,8 @@ meas tran offset_vout max vout_from_vref from=$&offset_from to=$&key2
 meas tran offset_atest max vout_on_atest from=$&offset_from to=$&key2
 
 * Loop-gain mode: g1 on atest, apart from the tap on its dummy
-let g1_from_atest = abs(v(xdut.xcore.g1) - v(atest))
-let g1_from_tap = abs(v(xdut.xcore.g1) - v(xdut.fb))
+let g1_from_atest = abs(v(xdut.g1) - v(atest))
+let g1_from_tap = abs(v(xdut.g1) - v(xdut.fb))
 meas tran loop_mode max loop_deviation from=$&loop_from to=$&key3
 meas tran loop_g1 max g1_from_atest from=$&loop_from to=$&key3
 meas tran loop_gap min g1_from_tap from=$&loop_from to=$&key3

@@ -13,7 +13,7 @@ Vtdi tdi_source 0 pwl(0 0 9.95u 0 9.951u {vdd} 10.05u {vdd} 10.051u 0 10.15u 0 1
 + 10.85u {vdd} 10.851u {vdd} 10.95u {vdd} 10.951u 0 11.05u 0 11.051u 0 11.15u 0 11.151u 0 11.25u 0 11.251u 0
 + 11.35u 0 11.351u {vdd} 11.45u {vdd} 11.451u {vdd} 11.55u {vdd} 11.551u 0)
 
-.ic v(xdut.xcore.pordly)=0
+.ic v(xdut.pordly)=0
 
 * Tighten truncation control: with the default, one step spans a whole clock edge and the key
 * register loses bits to a race that the circuit does not have
@@ -21,11 +21,11 @@ Vtdi tdi_source 0 pwl(0 0 9.95u 0 9.951u {vdd} 10.05u {vdd} 10.051u 0 10.15u 0 1
 
 .control
 set num_threads=1
-save vout atest vref pg vin xdut.xcore.g1 xdut.offset_en
+save vout atest vref pg vin xdut.g1 xdut.offset_en
 tran 10n 20u
 
 * Normal-mode offset at g1, then the offset-mode reading on atest
-meas tran g1_normal avg v(xdut.xcore.g1) from=9u to=9.9u
+meas tran g1_normal avg v(xdut.g1) from=9u to=9.9u
 meas tran vref_normal avg v(vref) from=9u to=9.9u
 meas tran atest_offset avg v(atest) from=18u to=20u
 meas tran vref_offset avg v(vref) from=18u to=20u

@@ -2,7 +2,7 @@ Gruldo power-good trip points
 
 * Core for its bias and power-on reset, and the comparator, the taps driven as the ladder would from vout
 * The amplifier's output is left unloaded, with its feedback held at vref.
-Xcore vin 0 vref core_out core_fb atest gate 0 0 0 vbp por_n gruldo_core
+Xcore vin 0 vref core_out core_fb atest gate 0 0 0 vbp por_n g1 nres pordly gruldo_core
 Vcore_out core_out 0 1.2
 Vcore_fb core_fb 0 0.6
 Rmeter atest 0 10meg

@@ -1,7 +1,7 @@
 * Gruldo macro with a probe at the tap
 
 .subckt gruldo vin vss vout vref pg atest tck tdi rst_n
-Xcore vin vss vref vout fb atest gate offset_en loop_en leak_en vbp por_n gruldo_core
+Xcore vin vss vref vout fb atest gate offset_en loop_en leak_en vbp por_n g1 nres pordly gruldo_core
 Xpass vin vss gate vout gruldo_pass
 Xladder vout vss fb_ladder tap_rise tap_fall gruldo_ladder
 * Probe between the ladder tap and the tap switch

@@ -17,10 +17,10 @@ Iload vout 0 pwl(0 0 10u 50u)
 
 .control
 set num_threads=1
-save vout pg vin xdut.xcore.nres
+save vout pg vin xdut.nres
 tran 10n 60u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vin) v(vout) v(pg) v(xdut.xcore.nres)
+wrdata startup.dat v(vin) v(vout) v(pg) v(xdut.nres)
 .endc
 .end

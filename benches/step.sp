@@ -10,7 +10,7 @@ Vtdi tdi_source 0 0
 * Step 50 uA to 5 mA and back twice, 100 ns edges, after power good
 Iload vout 0 pwl(0 50u 12u 50u 12.1u 5m 22u 5m 22.1u 50u 32u 50u 32.1u 5m 42u 5m 42.1u 50u 52u 50u)
 
-.ic v(xdut.xcore.pordly)=0
+.ic v(xdut.pordly)=0
 
 * Tighten truncation control: with the default, 10 ns trapezoidal steps ring and can flip
 * a controller latch as the power-on reset releases

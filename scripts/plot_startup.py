@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from settle import WaveformError, load_columns, startup_figures  # noqa: E402
 
-NAMES = ["time", "v(vin)", "v(vout)", "v(pg)", "v(xdut.xcore.nres)"]
+NAMES = ["time", "v(vin)", "v(vout)", "v(pg)", "v(xdut.nres)"]
 
 
 def main(argv=None):

@@ -95,7 +95,7 @@ def report(label, path, names, measure):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?", help="default: startup.dat in $SIGNOFF_DIR")
-    parser.add_argument("--bias", default="v(xdut.xcore.nres)")
+    parser.add_argument("--bias", default="v(xdut.nres)")
     args = parser.parse_args(argv)
     path = args.waveform or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
     return report("settle", path, ["time", "v(vin)", "v(vout)", "v(pg)", args.bias], startup_figures)

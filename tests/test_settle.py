@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import settle  # noqa: E402
 
-NAMES = ["time", "v(vin)", "v(vout)", "v(pg)", "v(xdut.xcore.nres)"]
+NAMES = ["time", "v(vin)", "v(vout)", "v(pg)", "v(xdut.nres)"]
 
 
 def write_waveform(path, time, vin, vout, pg, bias):

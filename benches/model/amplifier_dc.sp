@@ -10,7 +10,7 @@ Vref_source vref_source 0 0.6
 Rref vref_source vref 10k
 Cref vref 0 1p
 Vout vout 0 dc 1.2 ac 0
-Xcore vin 0 vref vout fb atest gate 0 0 0 vbp por_n gruldo_core
+Xcore vin 0 vref vout fb atest gate 0 0 0 vbp por_n g1 nres pordly gruldo_core
 Xpass vin 0 gate vout gruldo_pass
 Rmeter atest 0 10meg
 Cmeter atest 0 20p

@@ -8,7 +8,7 @@ Vin vin 0 {vdd}
 Vref_source vref_source 0 0.6
 Rref vref_source vref 10k
 Cref vref 0 1p
-Xcore vin 0 vref vout fb atest gate 0 0 0 vbp por_n gruldo_core
+Xcore vin 0 vref vout fb atest gate 0 0 0 vbp por_n g1 nres pordly gruldo_core
 Xpass vin 0 gate vout gruldo_pass
 Xladder vout 0 fb rise fall gruldo_ladder
 Rmeter atest 0 10meg
