@@ -4,6 +4,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
+PLOT_VIEW := extracted core
 
 .PHONY: all netlists test step-plot loop-probe clean
 all: netlists
@@ -25,7 +26,8 @@ test:
 # Step loads at tt and plot vout
 step-plot: all
 	signoff sim signoff/gruldo.toml step --corner tt
-	python3 scripts/plot_step.py $(BUILD)/signoff/gruldo.sim.step/spec/step/tt/step.dat -o doc/step_tt.png
+	python3 scripts/plots.py step $(BUILD)/signoff/gruldo.sim.step/spec/step/tt/step.dat -o doc/step_tt.png \
+	  --title "Load steps 50 uA to 5 mA, tt, $(PLOT_VIEW)"
 
 # Compare the loop bench with a probe in the normal-mode loop, at tt
 loop-probe: all

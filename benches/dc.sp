@@ -18,8 +18,16 @@ Iload vout 0 {iload}
 
 .control
 set num_threads=1
-save vout
+save vout xdut.pordly
 tran 10n 3u
+
+* Stop where the power-on delay did not start discharged, as when the .ic missed its node
+meas tran pordly_start find v(xdut.pordly) at=0
+if pordly_start > 0.05
+  echo "error: pordly started at $&pordly_start V, not near 0 V"
+  quit
+end
+
 meas tran vout_late avg v(vout) from=2.5u to=3u
 meas tran vout_early avg v(vout) from=2u to=2.5u
 let drift = abs(vout_late - vout_early)

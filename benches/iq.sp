@@ -17,8 +17,16 @@ Iload vout 0 50u
 
 .control
 set num_threads=1
-save vout i(vin) xdut.por_n
+save vout i(vin) xdut.por_n xdut.pordly
 tran 10n 20u
+
+* Stop where the power-on delay did not start discharged, as when the .ic missed its node
+meas tran pordly_start find v(xdut.pordly) at=0
+if pordly_start > 0.05
+  echo "error: pordly started at $&pordly_start V, not near 0 V"
+  quit
+end
+
 meas tran por_rise when v(xdut.por_n)=0.9 rise=1
 meas tran supply avg i(vin) from=18u to=20u
 let iq = -1e6 * supply - 50

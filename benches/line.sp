@@ -17,8 +17,16 @@ Iload vout 0 5m
 
 .control
 set num_threads=1
-save vout
+save vout xdut.pordly
 tran 10n 30u
+
+* Stop where the power-on delay did not start discharged, as when the .ic missed its node
+meas tran pordly_start find v(xdut.pordly) at=0
+if pordly_start > 0.05
+  echo "error: pordly started at $&pordly_start V, not near 0 V"
+  quit
+end
+
 meas tran vout_high avg v(vout) from=9u to=10u
 meas tran vout_low avg v(vout) from=29u to=30u
 let dvout = 1000 * abs(vout_high - vout_low)

@@ -38,8 +38,16 @@ Vtdi4 tdi4 0 pwl(0 0 1n {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 301
 
 .control
 set num_threads=1
-save vout atest vref pg vin xdut.g1 xdut.fb xdut.gate xdut.offset_en xdut.loop_en xdut.leak_en
+save vout atest vref pg vin xdut.g1 xdut.fb xdut.gate xdut.offset_en xdut.loop_en xdut.leak_en xdut.pordly
 tran 10n $&finish
+
+* Stop where the power-on delay did not start discharged, as when the .ic missed its node
+meas tran pordly_start find v(xdut.pordly) at=0
+if pordly_start > 0.05
+  echo "error: pordly started at $&pordly_start V, not near 0 V"
+  quit
+end
+
 set wr_singlescale
 set wr_vecnames
 wrdata mode_sequence.dat v(vout) v(atest) v(vref) v(pg) v(xdut.g1) v(xdut.fb) v(xdut.gate)

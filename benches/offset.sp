@@ -21,8 +21,15 @@ Vtdi tdi_source 0 pwl(0 0 9.95u 0 9.951u {vdd} 10.05u {vdd} 10.051u 0 10.15u 0 1
 
 .control
 set num_threads=1
-save vout atest vref pg vin xdut.g1 xdut.offset_en
+save vout atest vref pg vin xdut.g1 xdut.offset_en xdut.pordly
 tran 10n 20u
+
+* Stop where the power-on delay did not start discharged, as when the .ic missed its node
+meas tran pordly_start find v(xdut.pordly) at=0
+if pordly_start > 0.05
+  echo "error: pordly started at $&pordly_start V, not near 0 V"
+  quit
+end
 
 * Normal-mode offset at g1, then the offset-mode reading on atest
 meas tran g1_normal avg v(xdut.g1) from=9u to=9.9u

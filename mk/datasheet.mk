@@ -15,15 +15,18 @@ datasheet:
 # Start up at tt and plot the supply, output, power good and bias
 startup-plot: all
 	signoff sim signoff/gruldo.toml startup --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/startup
-	python3 scripts/plot_startup.py $(DATASHEET_RUNS)/startup/spec/startup/tt/startup.dat -o doc/startup_tt.png
+	python3 scripts/plots.py startup $(DATASHEET_RUNS)/startup/spec/startup/tt/startup.dat -o doc/startup_tt.png \
+	  --title "Start-up on a 10 us ramp, tt, $(PLOT_VIEW)"
 
 # Open the loop at tt at both loads and plot its gain
 loop-plot: all
 	signoff sim signoff/gruldo.toml loop --corner tt --samples 0 -j 2 --at iload=50u,5m --out $(DATASHEET_RUNS)/loop
-	python3 scripts/plot_loop.py $(DATASHEET_RUNS)/loop/spec/loop/tt_iload_50u/loop.dat \
-	  $(DATASHEET_RUNS)/loop/spec/loop/tt_iload_5m/loop.dat --labels "50 uA" "5 mA" -o doc/loop_gain_tt.png
+	python3 scripts/plots.py loop $(DATASHEET_RUNS)/loop/spec/loop/tt_iload_50u/loop.dat \
+	  $(DATASHEET_RUNS)/loop/spec/loop/tt_iload_5m/loop.dat --labels "50 uA" "5 mA" -o doc/loop_gain_tt.png \
+	  --title "Loop gain, tt, $(PLOT_VIEW)"
 
 # Plot the supply rejection at tt and 5 mA
 psrr-plot: all
 	signoff sim signoff/gruldo.toml psrr --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/psrr
-	python3 scripts/plot_psrr.py $(DATASHEET_RUNS)/psrr/spec/psrr/tt/psrr.dat -o doc/psrr_tt.png
+	python3 scripts/plots.py psrr $(DATASHEET_RUNS)/psrr/spec/psrr/tt/psrr.dat -o doc/psrr_tt.png \
+	  --title "Supply rejection at 5 mA, tt, $(PLOT_VIEW)"

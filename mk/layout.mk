@@ -42,4 +42,4 @@ $(BUILD)/lvs/%.spice: $(BUILD)/xschem/%.spice
 
 # Plot the core layout
 core-plot: $(LAYOUT_DIR)/gruldo_core/gruldo_core.gds
-	python3 scripts/plot_layout.py $< -o doc/core_layout.png
+	python3 scripts/plots.py layout $< -o doc/core_layout.png

@@ -14,4 +14,5 @@ $(MODEL_DIR)/gruldo.osdi: model/gruldo.va
 # Step the load at tt, model against transistors
 model-plot: all
 	signoff sim signoff/gruldo.toml model --corner tt --out $(MODEL_DIR)/plot
-	python3 scripts/plot_model_step.py $(MODEL_DIR)/plot/spec/model/tt -o doc/step_model_tt.png
+	python3 scripts/plots.py model-step $(MODEL_DIR)/plot/spec/model/tt -o doc/step_model_tt.png \
+	  --title "Load step 50 uA to 5 mA in 100 ns, tt" --transistors "transistors ($(PLOT_VIEW))"
