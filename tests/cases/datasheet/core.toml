@@ -1,6 +1,9 @@
 kind = "analog"
 kit = "sky130"
 
+[library]
+cells = ["core"]
+
 [[corner]]
 name = "tt"
 process = "tt"
