@@ -137,8 +137,10 @@ def fit_model(folder, vdd, operating):
     if parameters["output_capacitance"] <= 0:
         raise fit.FitError("output capacitance: not positive")
 
+    # Fit the tap's one pole up to 50 MHz, ten times the loop's crossover, because the ladder's
+    # distributed capacitance to the substrate bends its response above that
     frequency, (tap,) = fit.read_complex(folder / "ladder.dat", 1)
-    ladder, rms = fit.fit_ladder(frequency[frequency <= 2e8], tap[frequency <= 2e8], operating["ladder_current"],
+    ladder, rms = fit.fit_ladder(frequency[frequency <= 5e7], tap[frequency <= 5e7], operating["ladder_current"],
                                  operating["tap_op"])
     parameters.update(ladder)
     log(f"ladder fitted, rms log error {rms:.3f}")
