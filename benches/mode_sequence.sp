@@ -39,7 +39,9 @@ Vtdi4 tdi4 0 pwl(0 0 1n {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 301
 .control
 set num_threads=1
 save vout atest vref pg vin xdut.g1 xdut.fb xdut.gate xdut.offset_en xdut.loop_en xdut.leak_en xdut.pordly
-tran 10n $&finish
+* Cap the step at 5 ns as well: a 7 ns step in a quiet stretch of offset mode flipped the
+* controller's offset flip-flop with no clock edge in one mismatch sample
+tran 10n $&finish 0 5n
 
 * Stop where the power-on delay did not start discharged, as when the .ic missed its node
 meas tran pordly_start find v(xdut.pordly) at=0

@@ -22,7 +22,9 @@ Vtdi tdi_source 0 pwl(0 0 9.95u 0 9.951u {vdd} 10.05u {vdd} 10.051u 0 10.15u 0 1
 .control
 set num_threads=1
 save vout atest vref pg vin xdut.g1 xdut.offset_en xdut.pordly
-tran 10n 20u
+* Cap the step at 5 ns as well: a 7 ns step in a quiet stretch of offset mode flipped the
+* controller's offset flip-flop with no clock edge in one mismatch sample
+tran 10n 20u 0 5n
 
 * Stop where the power-on delay did not start discharged, as when the .ic missed its node
 meas tran pordly_start find v(xdut.pordly) at=0

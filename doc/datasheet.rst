@@ -10,19 +10,21 @@ Ports
 
 The SPICE subcircuit ``gruldo`` in ``spice/gruldo.spice`` has its pins in the order of this table.
 
-=========  =========  ==========================================================================
-Port       Direction  Description
-=========  =========  ==========================================================================
+=========  =========  ==============  ==========================================================================
+Port       Direction  Voltage         Description
+=========  =========  ==============  ==========================================================================
 vin        supply     1.62 to 1.98 V
-vss        ground
-vout       output     1.200 V, 50 uA to 5 mA, 100 pF on-chip load
-vref       input      0.600 V reference, drives a gate only
-pg         output     power good, ``vin`` logic levels, low while the power-on reset is asserted
-atest      analog     test pin, high impedance in normal operation
-tck        input      test clock, ``vin`` logic levels
-tdi        input      serial key, sampled on the rising edge of ``tck``
-rst_n      input      controller reset, active low and asynchronous, may be tied to ``vin``
-=========  =========  ==========================================================================
+vss        ground     0 V
+vout       output     0 to ``vin``    1.200 V in regulation, 50 uA to 5 mA, 100 pF on-chip load
+vref       input      0 to ``vin``    0.600 V reference, drives a gate only
+pg         output     0 or ``vin``    power good, low while the power-on reset is asserted
+atest      analog     0 to ``vin``    test pin, high impedance in normal operation
+tck        input      0 or ``vin``    test clock
+tdi        input      0 or ``vin``    serial key, sampled on the rising edge of ``tck``
+rst_n      input      0 or ``vin``    controller reset, active low and asynchronous, may be tied to ``vin``
+=========  =========  ==============  ==========================================================================
+
+Every device of the macro is a 1.8 V device of the kit, so no port may go below ``vss`` or above ``vin``, and ``vin`` may not exceed 1.98 V.
 
 Operating conditions
 --------------------
@@ -54,18 +56,18 @@ Normal operation
 
 Ramp ``vin`` from 0 V with ``rst_n`` high. The power-on reset holds the test controller in normal mode until the bias current is established, so ``rst_n`` can be tied to ``vin``. Keep the domain's load light until ``pg`` rises, because ``pg`` is the release from start-up. The start-up testbench ramps ``vin`` in 10 us with a load that follows the supply up to 50 uA, and the rows ``bias_startup`` and ``regulator_startup`` below give the ready times at each corner. Slower ramps were run at tt only, outside sign-off. On a 1 ms ramp (``make supply-ramp``, schematic) the power-on reset ends when ``vin`` reaches 1.13 V, before the core has settled, and the controller still starts in normal mode.
 
-Once ``pg`` is high, the regulator holds ``vout`` through load steps from 50 uA to 5 mA with 100 ns edges. ``pg`` stays high through every such step at every corner (row ``pg_through_steps``) and is never high with ``vout`` under 1.00 V during start-up (row ``pg_start_gated``).
+Once ``pg`` is high, the regulator holds ``vout`` through load steps from 50 uA to 5 mA with 100 ns edges. A rising step pulls ``vout`` down by the undershoot (row ``undershoot``), and a falling step lifts it by the overshoot (row ``overshoot``). After either step ``vout`` is back within 2 mV of its new level in the time of the row ``step_settling``, counted from the start of the step's edge. ``pg`` stays high through every such step at every corner (row ``pg_through_steps``) and is never high with ``vout`` under 1.00 V during start-up (row ``pg_start_gated``).
 
 The power-good comparator trips on ``vout`` at these levels:
 
-==========  ==================
-Edge        ``vout``
-==========  ==================
-Rising      1.126 to 1.130 V
-Falling     1.010 to 1.014 V
-==========  ==================
+==========  ========================  ===============================
+Edge        ``vout``, three corners   ``vout``, 30 samples at tt
+==========  ========================  ===============================
+Rising      1.126 to 1.130 V          1.121 to 1.139 V
+Falling     1.010 to 1.014 V          1.003 to 1.019 V
+==========  ========================  ===============================
 
-The trips come from the extracted core, for its bias and power-on reset, and the comparator's schematic, with the ladder taps driven as from ``vout`` swept at 1 mV/us, at tt, ss_cold and ff_hot (``signoff sim signoff/crossings/gruldo_crossings.toml pg_trip --corner tt,ss_cold,ff_hot --samples 0``). They have not been run with mismatch.
+The trips come from the extracted comparator alone, biased by the core's bias and fed through a copy of the ladder from ``vout`` swept at 1 mV/us (``signoff run signoff/pgcomp.toml``, rows ``pgcomp_*``). The falling trip stays under the 1.026 V that a legal load step reaches in every sample, and the rising trip stays between 1.00 V and 1.176 V.
 
 Test modes
 ----------
@@ -98,23 +100,24 @@ The testbench ``mode_sequence`` shifts the key four times at 10 MHz through the 
 Figures
 -------
 
-The tables below are filled by ``make datasheet`` from the tables of values that the last sign-off runs of the whole regulator (``signoff run signoff/gruldo.toml``) and of the drawn core (``signoff run signoff/core.toml``) leave in ``build/signoff``. Each figure is the worst at its corner over the load points and mismatch samples that its row runs, in the row's sense: the greatest for an upper limit, the least for a lower limit, and both ends for a window. Each figure is in the unit of its row. A blank cell is a corner at which the row is not held. The rows ``output_error`` and ``offset_mode`` come from 30 mismatch samples with fixed seeds, and ``output_error`` gives the mean less and plus 3 sigma at each load. A stretch row is printed and gates nothing.
+The tables below are filled by ``make datasheet`` from the tables of values and the reports that the last sign-off runs of the whole regulator (``signoff run signoff/gruldo.toml``) and of each drawn cell (``signoff run signoff/core.toml``, ``pass.toml``, ``ladder.toml``, ``pgcomp.toml`` and ``analog.toml``) leave in ``build/signoff``. Each figure is the worst at its corner over the load points and mismatch samples that its row runs, in the row's sense: the greatest for an upper limit, the least for a lower limit, and both ends for a window. Each figure is in the unit of its row. A blank cell is a corner at which the row is not held. The rows ``output_error`` and ``offset_mode`` come from 30 mismatch samples with fixed seeds, and ``output_error`` gives the mean less and plus 3 sigma at each load. A stretch row is printed and gates nothing.
 
 The View column says what was simulated:
 
-=======================================  ============================================================================
-View                                     Simulated netlist
-=======================================  ============================================================================
-extracted core, schematic periphery      The bias, error amplifier and test switches from their extracted layout
-                                         (capacitance only), with the pass device, ladder, power-good comparator
-                                         and controller from their schematics. The schematics carry estimated wire
-                                         loads, and the controller is its synthesised netlist at transistor level.
-extracted core alone                     The drawn core from its extracted layout, with its next stages built from
-                                         kit devices around it
-model                                    The Verilog-A model of the regulator, fitted at that corner from block
-                                         runs of the extracted core, the pass cell and the ladder, and stepped
-                                         beside those transistors
-=======================================  ============================================================================
+=========================================================  ============================================================================
+View                                                       Simulated netlist
+=========================================================  ============================================================================
+extracted analog macro, controller from its cell netlist   The core, pass device, ladder and power-good comparator from the flat
+                                                           extraction of ``gruldo_analog`` (capacitance only), with the controller
+                                                           as its synthesised netlist at transistor level, without wiring
+extracted CELL alone                                       One drawn cell from its extracted layout, with its next stages built from
+                                                           kit devices around it
+model                                                      The Verilog-A model of the regulator, fitted at that corner from block
+                                                           runs of the extracted core, pass device and ladder, and stepped beside
+                                                           those transistors
+controller logic                                           Icarus runs of the controller's RTL and synthesised netlist, and the stock
+                                                           OpenROAD flow on the controller alone
+=========================================================  ============================================================================
 
 .. datasheet-tables-begin
 
@@ -515,23 +518,27 @@ Plots
 
 .. figure:: startup_tt.png
 
-   Start-up on a 10 us ramp of ``vin`` at tt with a load that follows the supply up to 50 uA, made by ``make startup-plot`` (``signoff sim signoff/gruldo.toml startup --corner tt``). The core is extracted and the rest of the regulator is schematic. The dotted and dashed lines are the bias-ready and regulator-ready times that the testbench reports.
+   Start-up on a 10 us ramp of ``vin`` at tt with a load that follows the supply up to 50 uA, made by ``make startup-plot`` (``signoff sim signoff/gruldo.toml startup --corner tt``). The analog macro is extracted, and the controller is its cell netlist. The dotted and dashed lines are the bias-ready and regulator-ready times that the testbench reports.
 
 .. figure:: loop_gain_tt.png
 
-   Return ratio of the regulator loop at tt, at 50 uA and 5 mA, made by ``make loop-plot`` (``signoff sim signoff/gruldo.toml loop --corner tt --at iload=50u,5m``). The core is extracted and the rest of the regulator is schematic. The phase margin is 180 degrees plus the phase at the last 0 dB crossing.
+   Return ratio of the regulator loop at tt, at 50 uA and 5 mA, made by ``make loop-plot`` (``signoff sim signoff/gruldo.toml loop --corner tt --at iload=50u,5m``). The analog macro is extracted, and the controller is its cell netlist. The phase margin is 180 degrees plus the phase at the last 0 dB crossing.
 
 .. figure:: psrr_tt.png
 
-   Supply rejection from ``vin`` to ``vout`` at tt and 5 mA, made by ``make psrr-plot`` (``signoff sim signoff/gruldo.toml psrr --corner tt``). The core is extracted and the rest of the regulator is schematic. The triangles are the specification's points at 10 kHz and, as a stretch, at 1 MHz.
+   Supply rejection from ``vin`` to ``vout`` at tt and 5 mA, made by ``make psrr-plot`` (``signoff sim signoff/gruldo.toml psrr --corner tt``). The analog macro is extracted, and the controller is its cell netlist. The triangles are the specification's points at 10 kHz and, as a stretch, at 1 MHz.
 
 .. figure:: step_model_tt.png
 
-   A load step from 50 uA to 5 mA in 100 ns at tt, ``vout`` and the gate, on the transistors and on the model, made by ``make model-plot`` (``signoff sim signoff/gruldo.toml model --corner tt``). The transistors are the extracted core, the pass device and the ladder, with the pass device and ladder from their schematics. The model is fitted at tt from block runs of the same three cells.
+   A load step from 50 uA to 5 mA in 100 ns at tt, ``vout`` and the gate, on the transistors and on the model, made by ``make model-plot`` (``signoff sim signoff/gruldo.toml model --corner tt``). The transistors are the extracted core, pass device and ladder, each from its own extraction. The model is fitted at tt from block runs of the same three cells.
+
+.. figure:: analog_layout.png
+
+   The drawn analog macro, made by ``make analog-plot`` from the GDS that ``make all`` draws. The core fills the left, the pass device sits at the top right with the ``vout`` pin east of it, and the power-good comparator and the ladder sit under the core.
 
 .. figure:: core_layout.png
 
-   The drawn core, made by ``make core-plot`` from the GDS that ``make all`` draws.
+   The drawn core, made by ``make core-plot``.
 
 Departures from the specification
 ---------------------------------
@@ -540,4 +547,4 @@ The input pair of the error amplifier, and the pair of the power-good comparator
 
 In every simulation of the whole regulator the test controller is its Yosys netlist at transistor level, built from the kit's SPICE of the sky130_fd_sc_hd cells. It has no routing parasitics. The controller is also placed and routed alone by the stock OpenROAD flow (rows ``flow_setup``, ``flow_hold`` and ``flow_violations``), but that layout is not extracted into the regulator's runs.
 
-Only the core is drawn. The pass device, the ladder and the power-good comparator have no layout yet and are simulated from their schematics with estimated wire loads, so the macro has no layout of its own.
+The core, the pass device, the ladder and the power-good comparator are drawn, each as a cell of its own, and ``gruldo_analog`` places and joins them. The controller is not drawn into the macro yet. The drive of the pass device with its gate at 0.5 V misses its own row at ss_cold (3.95 mA against 5 mA), and the whole regulator still regulates there because the amplifier takes the gate down to 0.468 V, above its 0.3 V floor. Extraction is capacitance only, and the resistance of the supply and output straps is computed by hand in the design notes (under 1 mV at 5 mA).

@@ -169,3 +169,73 @@ The first circuit was then read as netlists and waveforms and run at crossings b
      - minor
      - Faults aimed at short rows and LVS, one model command per corner (about 15 s each), and the flow once (about 80 s).
      - CI's wall time, in the README.
+
+Review of the drawn core and of the plan for the whole macro and the trimmed reference
+--------------------------------------------------------------------------------------
+
+Once the specification was met, the drawn core's layout and extraction were read as a designer reads them, with a few single-thread runs of the extracted core, and the plan's sections on the whole analog macro and the trimmed reference were read with single-device runs of the kit and hand estimates. Figures marked extracted come from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Extraction drops the diffusion-stress parameters ``sa`` and ``sb``. The output-side fold source was drawn partly as shared-drain finger pairs and the input-side one as single fingers, so with each device given its drawn ``sa`` and ``sb`` the whole regulator read 1.2150 / 1.2138 V at 50 uA / 5 mA against 1.1980 / 1.1967 V, a 17 mV shift that no extracted run saw.
+     - serious
+     - Both fold sources redrawn as one finger style, every drain on the same side, interleaved ABBA about one centroid with end dummies. The tail and bias mirror units are one unit drawn alike.
+     - Rows stress_shift_50u and stress_shift_5m (bench ``stress``, each device given its drawn ``sa`` and ``sb`` from the GDS), at most 1 mV at tt: 0.07 / 0.06 mV on the redrawn core. The method is in the design notes.
+   * - 30
+     - The core's layout script assigned nets to bands, sized the bands and built a trunk channel by itself. Its results showed: 11 fF from ``s2`` to ``pordly``, 14 fF between ``s1`` and ``s2``, the tail beside ``vgn``.
+     - serious
+     - The script rewritten with each net's buses, tracks and risers chosen by hand, the tail units under the pair's well and the bias mirror units symmetric about the tail's centre.
+     - ``layout/gruldo_core.tcl`` and ``signoff run signoff/core.toml``. Extracted couplings: 3.5 fF between ``s1`` and ``s2``, none from ``s2`` to ``pordly``, ``gate`` 33 fF (20 fF before), in the design notes.
+   * - 31
+     - Listing ``gruldo_analog`` in place of its leaves stops the model bench, moves the nets that benches set or read under a level that signoff does not rename, and leaves the wiring between the leaves unchecked.
+     - serious
+     - The leaves stay listed for the model bench. ``g1``, ``nres`` and ``pordly`` are ports of ``gruldo_core`` and ``gruldo_analog``. Every bench that sets ``pordly`` stops unless it starts under 50 mV. ``gruldo_analog`` has its own configuration of kind analog.
+     - ``signoff run signoff/analog.toml`` (DRC, LVS, row analog_startup), and every bench of ``signoff run signoff/gruldo.toml`` on the extracted macro.
+   * - 32
+     - The trimmed reference's untrimmed spread is about 30 mV at ``vref`` (3 sigma) with a 1:8 pnp ratio, past a range of 24 mV.
+     - serious
+     - A 1:24 ratio, an amplifier pair of at least 200 um2 a device, 6 bits of 1.5 mV, and a search that fails on an end code.
+     - Not built yet. The trimmed reference is later work, and its rows come with it.
+   * - 33
+     - With the ``vref`` pin left open the macro cannot start, and the trim command that would select the internal reference needs ``pg``.
+     - serious
+     - A strap pin ``ref_int`` chooses the reference at reset, the comparator uses the chosen one, and the command is taken whatever ``pg`` is while the strap is high.
+     - Not built yet, as 32.
+   * - 34
+     - A trim search by key costs about 80 s a trial, 79 to 127 minutes for 30 samples at three corners.
+     - serious
+     - In CI the code comes from a bench source, two points and a check at three corners. The search by key runs once at tt and as a make target.
+     - Not built yet, as 32.
+   * - 35
+     - After one trim at 27 C the reference drifts by 7 to 11 mV at ``vout`` over temperature, against an aim of 8 mV.
+     - serious
+     - The zero temperature coefficient near 45 C, cascoded or replica-biased mirrors, and an aim of 12 mV.
+     - Not built yet, as 32.
+   * - 36
+     - The ladder's 0.69 by 5.75 um units give 7.5 mV at ``vout`` (3 sigma) for the 20:20 ratio, against 2 mV in the budget.
+     - minor
+     - Units of twice the width and length. The kit draws and simulates 1.41 um, so the units are res_high_po_1p41 of L=12.835, at the old unit's resistance.
+     - Row ladder_setpoint in ``signoff run signoff/ladder.toml`` (30 samples, 3.3 mV from the kit's coefficients), and row output_error.
+   * - 37
+     - The pnp's ``mult`` enters only its mismatch terms, so a ratio written with ``mult`` gives no PTAT voltage.
+     - minor
+     - Repeated instances, drawn and netlisted one by one.
+     - Not built yet, as 32.
+   * - 38
+     - The reference's 3.2 MOhm of res_high_po, about 13,000 um2, stood in no area table.
+     - minor
+     - Area lines for the reference in the plan.
+     - Not built yet, as 32.
+   * - 39
+     - Smaller points in the drawn core: the tail units 80 um from the pair, ``pordly`` beside ``s2``, the ``gate`` and ``vref`` labels inside the cell, the offset-mode sink's 0.2 mA through one via1 cut, the bias mirror units off the tail's centre.
+     - minor
+     - Part of the redrawn core. Every via1 on ``vout`` has two cuts, and ``gate`` and ``vref`` leave by the east and west edges.
+     - ``layout/gruldo_core.tcl``, ``signoff run signoff/core.toml``.

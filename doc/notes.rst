@@ -242,25 +242,482 @@ The gate net read 35 fF against 15 fF
 Extracted gate and Cc against their estimates
    The extracted ``gate`` net carries 20.0 fF against the 15 fF estimate, summed from the capacitors on ``gate`` in the netlist of ``signoff extract signoff/core.toml``: 5.3 fF to ``vin``, 5.3 fF to ``d1``, 3.9 fF to ``vbp``, 3.0 fF to ``vss``, 1.3 fF to ``s2`` and 0.9 fF to ``c1``. Cc reads 4.373 pF in a 100 kHz AC run of that netlist at tt (supplies at 0 V, ``vout`` driven, ``s2`` held), against 4.192 pF for the six drawn units, the rest being about 0.2 pF of wiring from ``vout`` to ``s2``. With four units it read 2.915 pF against the 2.79 pF estimate. The AC deck was a one-off and is not kept. Other nets sit well above their estimates: ``g1`` 40 fF (10 fF estimated), ``s1`` 50 fF (5 fF), ``d1`` 99 fF (8 fF) and the tail 120 fF (10 fF), of which 49 fF is the pair's own n-well. ``s2`` carries 310 fF, of which 199 fF is to ``vout`` beside Cc and 62 fF is the bottom plate to the substrate. On the whole regulator the undershoot at ff_hot is 114.4 mV extracted against 114.8 mV on the schematic with its estimates.
 
+The core's matching: diffusion stress and the redrawn core
+----------------------------------------------------------
+
+Every figure in this section is at tt, nominal (no mismatch), on the extracted core, unless it says
+30 samples.
+
+Design failure: the fold sources drawn in two finger styles (finding 29)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failure.** With each MOSFET of the extracted core given its drawn ``sa`` and ``sb``, the whole
+regulator's output moves from 1.19801 / 1.19674 V to 1.21504 / 1.21383 V at 50 uA / 5 mA: a shift of
+17.03 / 17.09 mV, about 70% of the 24 mV output-error budget before any mismatch. No extracted run saw
+it, because Magic's extraction writes no ``sa`` or ``sb`` and the kit's model then leaves the
+length-of-diffusion terms out. The review's figures (1.2149 / 1.2137 V against 1.1980 / 1.1968 V) are
+reproduced within 0.1 mV by the bench below, run on today's layout (``signoff sim`` with a private copy
+of the configuration, out folder ``build/sim/core_stress_today``).
+
+**Cause.** The old script drew 8 of the 10 output-side fold units (MF2) as shared-drain finger pairs,
+each finger with 0.29 um of diffusion on its source side and 4.58 um on its drain side (through the
+other finger), and the other 2 MF2 units and all 10 input-side units (MF1) as single fingers with
+0.29 um on each side. The kit's pfet_01v8 carries about 15% more current with 0.29 / 0.29 um than with
+no stress, and about 6% more with 0.29 / 4.58 um, so MF1 sourced roughly 6 to 7% more than MF2. The
+fold's current difference is an input offset of about 8.4 mV, which the 2:1 ladder doubles at
+``vout``. Giving ``sa`` and ``sb`` to the 20 fold units alone moves the output by 17.6 / 17.6 mV;
+giving them to the other 111 MOSFETs alone moves it by 0.67 / 0.81 mV. The fold sources are the whole
+failure.
+
+**Fix.** The fold sources are redrawn as 20 single-finger units of one drawing, every drain on the
+right, interleaved ABBA five times so that MF1 and MF2 share one centroid, with a dummy unit at each
+end of the group. On the redrawn core every W=4 L=4 pfet (tail, bias mirror, both fold sources,
+dummies) has 0.29 / 0.29 um, the mirror's upper halves are all shared-drain pairs (0.29 / 4.58 um,
+both sides alike), and the shift is 0.07 / 0.06 mV (run ``build/sim/core_stress``).
+
+Method: the drawn ``sa`` and ``sb`` on the simulated netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``scripts/stress.py`` is the command bench ``stress`` of ``signoff/gruldo.toml``. It names the drawn
+core and the schematic pass device, ladder, comparator and controller in ``cell``, reads
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and:
+
+1. Flattens ``build/layout/gruldo_core/gruldo_core.gds`` with KLayout's Python module and extracts the
+   flat cell with Magic, as signoff does (``extract all``, no resistance). Each device line of Magic's
+   ``.ext`` holds a point inside the gate, W, L and its terminals' nodes.
+2. Measures each gate in KLayout: the gate is the poly over diffusion at that point, the channel runs
+   where diffusion lies beyond the gate on both sides, and ``sa`` and ``sb`` are the distances from the
+   two gate edges along the channel to the ends of the continuous diffusion, through any other gate.
+   They are sampled at 16 places across the width and averaged as BSIM4 does for an irregular
+   diffusion (1 / (sa + L/2) averaged over the width). The measured W and L must equal Magic's.
+3. Matches the ``.ext`` circuit to the ``gruldo_core`` subcircuit of ``$SIGNOFF_NETLIST`` (schematic
+   names, unnamed nets named by coordinates): colour refinement from the port names, over MOSFETs,
+   resistors and MIM capacitors, with source and drain interchangeable. Where symmetric nets remain,
+   one pair is fixed and refinement goes on.
+4. Groups MOSFETs that share all four terminals, W and L (parallel fingers) and gives each group of
+   the netlist its group's ``sa``/``sb`` pairs, in any order. A group whose counts differ, or a MOSFET
+   left with no pair, fails the bench; so does a macro that does not place the subcircuit that was
+   given the lengths.
+5. Runs the whole regulator's output as ``benches/dc.sp`` does (``benches/stress/dc.sp``: the 3 us
+   transient from the bias running with the controller held in reset, ``pordly`` checked to start near
+   0 V, and the settling check), nominal, at 50 uA and 5 mA, once on ``$SIGNOFF_NETLIST`` and once with
+   the lengths, four runs in parallel (about 12 s in all). It prints ``vout_50u``, ``vout_stress_50u``,
+   ``shift_50u`` and the same at 5 mA, the shifts as magnitudes in mV, and leaves ``stress.csv`` (each
+   MOSFET's ``sa`` and ``sb``) in the run folder.
+
+Rows at the end of ``signoff/gruldo.toml`` under ``# Diffusion stress``: ``stress_shift_50u`` and
+``stress_shift_5m``, at most 1 mV, at tt, because the stress terms move matched devices alike at every
+corner and the mismatch is one of drawn geometry (the review's 8.4 mV of input offset read 8.3 to
+8.5 mV at the three CI corners). Met: 0.07 and 0.06 mV. ``tests/test_stress.py`` covers the ``.ext``
+and netlist readers, the matching with parallel fingers, the failures, the gate measurement (shared
+drain pair, a channel along y, an irregular diffusion) and the macro's hierarchy check.
+
+If ``gruldo_analog`` is later listed with its layout in ``signoff/gruldo.toml``, the macro takes the
+analog macro's flat extraction and not the ``gruldo_core`` subcircuit; the bench then fails on its
+hierarchy check rather than printing a zero shift, and needs the core's devices matched inside the
+flat netlist.
+
+The redrawn core (findings 30 and 39)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/gruldo_core.tcl`` places the kit's devices in rows and writes each net's straps out: a metal 1
+bus at a chosen track of the band between two rows, with every terminal of that net facing the band
+dropped to it in metal 2, metal 2 risers at chosen x, and the labels. Nothing assigns nets to bands,
+sizes bands from their contents, builds trunks or places labels; a check still refuses drops from the
+two sides of a band that would meet. Rows, bottom to top: the beta multiplier's resistors, the bias
+nfets, the bias pfets (the start-up pull chain over the start-up nfets), the switch nfets, the switch
+pfets and the tap dummy, the tail and bias mirror units, the input pair, the mirror's lower and upper
+halves, the fold sources, and Cc. The power-on delay capacitor sits east of the switches, far from Cc.
+
+- Tail and bias mirror: one row of 18 copies of the W=4 L=4 unit directly under the pair's well,
+  drains to the right, ``d TTTT P1 TTTTTT P2 TTTT d``, so MP1 and MP2 sit 3.5 units either side of the
+  tail's centre. The tail is one bus in the band under the pair, joined to the pair's ring bar at its
+  two dummies.
+- Pair ABBA in its own well on the tail, and the mirror rows ABBA with end dummies, as before; all
+  centred on the fold sources' centroid.
+- ``s1`` rises at the west end of the mirror rows, ``s2`` at the east end and on over a fold unit (clear
+  of its terminals) to Cc's bottom plates, so the two never run side by side.
+- ``gate`` is one bus in the band between the upper mirror halves and the fold sources, with empty
+  tracks on each side, out to the east edge between two ``vin`` stubs.
+- The offset-mode sink's 0.2 mA: every via1 on ``vout`` (the sink's drain, each drop, bus and riser)
+  has two cuts, one above the other (0.26 by 0.64 um; the GDS holds 19 such pairs).
+- Port edges: ``vref`` west; ``gate`` and ``vout`` east, ``vin`` just above and below ``gate``; ``fb``,
+  ``vbp`` and ``por_n`` south; ``offset_en``, ``loop_en``, ``leak_en``, ``atest``, ``g1``, ``nres`` and
+  ``pordly`` north, each on metal 2 risers at the west; ``vin`` and ``vss`` on risers at the east edge
+  that reach the north and south edges, with stubs to the east edge.
+
+``signoff run signoff/core.toml``: SIGNOFF PASS (KLayout and Magic DRC clean, LVS 167 devices and 15
+ports, ``core_bias_startup`` 10.98 to 15.84 us, worst at ss_cold, against 20). Both faults are caught
+by LVS: ``cc_plates_swapped`` (mended for the new script: it swaps the plates in the Cc row's entries)
+and ``cc_on_gate``. The core covers 28,372 um2 (158.1 by 179.5 um) against 37,805 um2. The script is
+721 lines against 695; the automatic part is gone, and the net-by-net straps take about 150 lines.
+``make core-plot`` draws the picture in ``doc/core_layout.png``.
+
+Extracted couplings
+^^^^^^^^^^^^^^^^^^^
+
+From the C-only extraction that signoff simulates (``build/extracted/gruldo_core.spice`` of today's
+layout, saved before the redraw, and ``build/signoff/core/netlists/gruldo_core.spice``), summing the
+capacitors between each pair of nets:
+
+=========================  ==========  ===========
+Net or pair (fF)           today       redrawn
+=========================  ==========  ===========
+``s1`` to ``s2``           14.3        3.5
+``s2`` to ``pordly``       11.0        0.0
+``tail`` to ``vgn``        12.4        1.6
+``tail`` to ``vin``        17.9        11.6
+``s1``, total              50.2        41.5
+``s2``, total              310.5       291.2
+``tail``, total            119.2       94.0
+``gate``, total            20.0        33.0
+``g1``, total              37.5        54.6
+=========================  ==========  ===========
+
+``gate`` is 13 fF higher: the interleaved fold spreads the ten MF2 drains over about 95 um of one bus,
+where the old pairs clustered them at the centre (``gate`` to ``vin`` 9.1, to ``vss`` 6.5, to ``d1`` 6.1,
+to ``c1`` 4.3 fF). At about 0.12 mV a fF that is some 1.6 mV of undershoot; the step bench reads 0.8 mV
+more. ``g1`` gains 17 fF from its riser to the north edge and its bus to the west risers, next to the
+pair's gates of about 350 fF; the loop bench reads 0.7 degrees less.
+
+The regulator on the redrawn core, at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=============================================  ==================  ==================
+Row                                            today               redrawn
+=============================================  ==================  ==================
+``dc``, mean -/+ 3 sigma of 30 samples (V)      1.180 to 1.215      1.1839 to 1.2103
+``step``, undershoot (mV)                       95.9                96.7
+``loop``, phase margin 50 uA / 5 mA (deg)       73.8 / 87.4         73.1 / 86.8
+``psrr``, 10 kHz / 1 MHz (dB)                   48.5 / 21.7         48.5 / 21.5
+``stress``, shift 50 uA / 5 mA (mV)             17.03 / 17.09       0.07 / 0.06
+=============================================  ==================  ==================
+
+Every row stays met. The step bench also reads 3.22 mV of settled error, power good high through the
+steps, 88.3 mV of overshoot and 0.58 us of settling. The dc band is narrower, but 30 samples carry about
+30% of uncertainty in 3 sigma and the redraw renumbered the devices, so each draws other mismatch; the
+nominal outputs are 1.19803 / 1.19676 V against 1.19801 / 1.19674 V. The runs are ``signoff sim signoff/gruldo.toml BENCH --corner tt`` for each bench,
+made before the pass device, the ladder and the comparator were drawn.
+
+Pass device and ladder layout
+-----------------------------
+
+The pass device and the feedback ladder are drawn as leaves of their own, ``gruldo_pass`` by ``layout/gruldo_pass.tcl`` and ``gruldo_ladder`` by ``layout/gruldo_ladder.tcl``. Each has its own configuration, ``signoff/pass.toml`` and ``signoff/ladder.toml``, with DRC, LVS and one row. Figures marked extracted come from ``signoff run`` on that configuration, with the capacitance-only extraction. You draw either cell with ``make build/layout/CELL/CELL.gds`` and check it with ``signoff run signoff/pass.toml`` or ``signoff run signoff/ladder.toml``, and ``signoff extract`` on the same configuration gives you the LVS result in seconds.
+
+The pass device is one kit pfet_01v8 of 80 fingers, 5 um wide and 0.15 um long, in its own n-well and guard ring on ``vin``. The 81 source and drain stripes sit at a pitch of 0.48 um. Each stripe runs in metal 1 and metal 2 together, joined by a column of 15 via1 cuts along its length. Drain stripes leave downwards through six via2 cuts into a metal 3 drain strap, which a metal 4 plate covers with 510 via3 cuts and takes south into the ``vout`` bus. Source stripes leave upwards through five via2 cuts each and a 294-cut row in a metal 2 plate above the drains, which also ties the ring, into the ``vin`` plate on metal 3 and 4. Both buses are metal 3 and metal 4 together, 15.0 um (``vin``) and 15.2 um (``vout``) wide, joined by via3 arrays. The damping resistor (res_high_po_0p69, L=13.5) and capacitor (cap_mim_m3_1, 14 by 14 um) sit west of the device, between the gate strap and the south edge. The capacitor's bottom plate joins the ``vout`` bus on metal 4 only, because metal 3 must keep 1.2 um from a MIM bottom plate.
+
+The ladder is one kit res_high_po_1p41 array of 42 units, 12.835 um long at a pitch of 1.89 um, inside one p+ guard ring on ``vss``, with a dummy at each end. Positions 1 to 20 hold units above and below ``fb`` in turn, and positions 21 to 40 hold the mirror image, so both halves have their centroid at the centre of the row and a linear gradient cancels at ``fb``. The upper chain runs from ``vout`` at position 40 through 38, 36 and so on to 22, then 19, 17 and so on to 1, which is the feedback unit. The lower chain runs from ``fb`` through 2, 4 and so on to 20, then 21, 23 and so on to 39, which ends on the ring. Links are metal 2 straps on two tracks above each row of pads, and the taps reach the west edge on metal 3.
+
+Ports
+~~~~~
+
+Coordinates are in um from each cell's lower left corner.
+
+=========  ==============  ======  =============================================  ==================
+Cell       Port            Layer   Edge and extent                                Label
+=========  ==============  ======  =============================================  ==================
+pass       ``vin``         met4    north edge, x 0 to 65.0, y 22.4 to 37.4,       (44.0, 37.1),
+                           met3    also on the west and east edges                (0.3, 30.0),
+                                                                                  (64.7, 30.0)
+pass       ``gate``        met2    west edge, y 20.0 to 20.6, between ``vin``     (0.1, 20.3)
+                                   straps on metal 2 at y 19.0 to 19.6 and
+                                   21.0 to 22.8
+pass       ``vout``        met4    south edge, x 21.06 to 65.0 (met3 from 22.8),  (44.0, 0.3),
+                           met3    and east edge, y 0 to 15.2                     (64.7, 7.5)
+pass       ``vss``         met1    south edge, x 0 to 4.9, and west edge,         (2.5, 0.3),
+                                   y 0 to 14.0                                    (0.3, 12.0)
+ladder     ``vout``        met3    north edge, x 76.5 to 77.4                     (76.955, 18.2)
+ladder     ``fb``          met3    west edge, y 16.8 to 17.4                      (0.1, 17.1)
+ladder     ``tap_fall``    met3    west edge, y 15.7 to 16.3                      (0.1, 16.0)
+ladder     ``tap_rise``    met3    west edge, y 2.0 to 2.6                        (0.1, 2.3)
+ladder     ``vss``         met1    south edge, x 0 to 80.2, and east edge,        (40.1, 0.08),
+                                   y 0 to 18.3                                    (80.12, 9.15)
+=========  ==============  ======  =============================================  ==================
+
+The pass cell is 65.0 by 37.4 um and the ladder 80.2 by 18.3 um. The ladder's ``vout`` is its own sense strap, meant to be joined at the macro's ``vout`` pin and not to the pass device's bus.
+
+Current density at the short-circuit current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pass device carries 99 mA with its gate and ``vout`` at 0 V at ff, 1.98 V, -20 C. Each gate finger then carries 1.24 mA, so every inner stripe collects 2.48 mA, or 0.495 mA for each um of its length. The limits are those of the kit's tech LEF (average current at 90 C). The metal 1 and metal 2 of one stripe share their current in proportion to their widths, because via1 joins them along the whole stripe.
+
+========================================  ===================  ==========  ============
+Level                                     Drawn                Worst (mA)  Limit (mA)
+========================================  ===================  ==========  ============
+mcon, one stripe                          14 cuts              2.48        5.04
+Source stripe, met1 0.26 um and met2      at the foot of its   1.41        1.62
+0.32 um, upward                           via2 column
+Drain stripe, met1 0.26 um and met2       at the top of the    1.26        1.51
+0.28 um, downward                         drain strap
+via1, one stripe                          15 cuts              2.48        4.35
+via2, one drain stripe                    6 cuts               2.48        2.88
+via2, one source stripe                   5 cuts and its       2.48        5.9
+                                          share of the plate
+via3, drain strap to the vout plate       510 cuts             99          245
+vin bus at its west end, met3 and met4    15.0 um              99          204
+vout bus at its east end, met3 and met4   15.2 um              99          207
+========================================  ===================  ==========  ============
+
+An earlier arrangement failed this check. It had the drains in a middle metal 3 strap and the sources in two straps above and below, with metal 4 stripes taking each net out. By hand estimate, the lower source strap's path through metal 4 was about 2 Ohm higher for each stripe than the upper plate, so about 76% of each source stripe's current would have gone up, and the stripe's metal 2 alone would have carried 1.44 mA against its 0.9 mA. Drains now leave only downwards and sources only upwards, and the stripe's two metals carry the current together.
+
+Bus resistance and drop
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The extraction is capacitance only, so the resistance from each port edge to the device's stripes is computed by hand. The kit's tech LEF gives 0.125 Ohm/sq on metal 1 and metal 2, 0.047 Ohm/sq on metal 3 and metal 4 (0.0235 Ohm/sq for the two together), and 9.3, 4.5, 3.41 and 3.41 Ohm for one mcon, via1, via2 and via3 cut. Cuts of one level are taken in parallel. A stripe or plate fed uniformly along its length counts one third of its length. Below the first metal the stripes belong to the device model.
+
+==========================================  ===============  ===============  ===============
+Part                                        vin from north   vin from west    vout to east
+                                            (mOhm)           (mOhm)           (mOhm)
+==========================================  ===============  ===============  ===============
+mcon (574 source, 560 drain cuts)           16.2             16.2             16.6
+via1 (615 source, 600 drain cuts)           7.3              7.3              7.5
+Stripes, met1 and met2 in parallel          8.8              8.8              8.8
+via2 (499 source, 240 drain cuts)           6.8              6.8              14.2
+Plates and bus, met3 and met4               8.2              55.7             17.2
+Total                                       47               95               64
+Drop at 5 mA (mV)                           0.24             0.47             0.32
+==========================================  ===============  ===============  ===============
+
+The ``vout`` path to the south edge is 57 mOhm. The north path of ``vin`` assumes the supply is fed along the whole north edge. The west path counts 23.4 um of bus from the west edge to the device (1.56 squares) and the device's own 41.2 um as a distributed load. At 5 mA the drops come to less than 1 mV in all, against the 0.42 V of headroom at 1.62 V, and the ladder senses ``vout`` at the pin, where the bus drop lies inside the loop.
+
+Drive at full load
+~~~~~~~~~~~~~~~~~~
+
+The row ``pass_full_load`` holds the device's drain current with its gate at 0.5 V through 100 kOhm and ``vout`` held at 1.2 V through a 1 Ohm sense resistor, at least 5 mA at every corner (``signoff run signoff/pass.toml``, extracted).
+
+=========  ==============  ================================================
+Corner     Current (mA)    Command
+=========  ==============  ================================================
+tt         19.92           ``signoff run signoff/pass.toml``
+ss_cold    3.95            same
+ff_hot     44.20           same
+ss, 100 C  10.90           ``signoff sim signoff/pass.toml pass_drive
+                           --corner ss_cold --at temp=100``
+=========  ==============  ================================================
+
+The row is missed at ss_cold, and the schematic reads 3.90 mA there (``--schematic``). The device was sized at ss, 1.62 V, 100 C, where it gives 10.9 mA, but with 1.12 V from source to gate it runs below the point where its current stops rising with temperature, so it is weakest cold. At ss_cold it reaches 5 mA with its gate at 0.468 V (7.66, 6.84, 6.06 and 5.31 mA at 0.40, 0.42, 0.44 and 0.46 V, ``--at vgate=0.4,0.42,0.44,0.46``), which is 0.17 V above the amplifier's 0.3 V floor. Meeting the row at 0.5 V would need about W=506 in place of 400, which would move the loop, the supply rejection and the undershoot of the whole regulator, so the device is left as it is and the row stands unmet.
+
+Extracted gate and output
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted ``gate`` net carries 46 fF against the 20 fF estimate of the schematic (``signoff extract signoff/pass.toml gruldo_pass``): 30 fF to ``vin``, 11 fF to ``vout`` and 5 fF to ``vss``. Most of it is the poly gates' sidewalls beside the source and drain stripes of 80 fingers, which any finger layout of this device carries. At about 0.12 mV of undershoot for each fF, that is about 3 mV more undershoot than the estimate. ``vout`` carries 179 fF against its 40 fF estimate, which the 100 pF load swamps.
+
+Ladder units
+~~~~~~~~~~~~
+
+The units are res_high_po_1p41 with L=12.835 um. The design review of the plan (finding 36) calls for units of twice the width and length of the old 0.69 by 5.75 um ones, 1.38 by 11.5 um, and these are the nearest that the kit draws and simulates:
+
+- The kit's Magic generators draw only their own width. The 0.69 um generator asked for W=1.38 prints "Resistor width must be <= 0.690 um" and draws 0.69 um, and there is no generator for the width-free res_high_po.
+- The kit's res_high_po_0p69 model fixes its width, and ngspice accepts a W=1.38 on it without a word. Such a unit at L=11.5 simulates as 5.94 kOhm, a 0.69 um wide resistor twice as long.
+- Magic extracts a 1.41 um wide resistor as res_high_po_1p41, and a 1.38 um one as the width-free res_high_po, whose model the kit fits but whose layouts the kit does not draw.
+- In the kit's models, res_high_po_1p41 is the scalable res_high_po at W=1.41. Its body mismatch scales as 1/sqrt(W L) and its head mismatch as 1/sqrt(W), so both shrink with the wider unit.
+
+At 1.41 um, L=12.835 um gives 3233.9 Ohm at tt against 3233.8 Ohm for the old unit, in a one-off ngspice run of both units at 30 mV with the kit's models. L=11.5 would give 2926 Ohm. The total stays near 129 kOhm and every tap keeps its ratio, because every unit is the same.
+
+The kit's coefficients give each old unit a sigma of 42.7 Ohm (1.32%) and each new unit 18.7 Ohm (0.58%). With 20 units on each side of ``fb``, 3 sigma of the output that the ratio sets is 7.5 mV with the old units and 3.3 mV with the new ones.
+
+==========================================  =================  ==========  ===============================================
+Ladder                                      Mean and 3 sigma   3 sigma     Command
+                                            (V)                (mV)
+==========================================  =================  ==========  ===============================================
+0.69 by 5.75 um units, schematic            1.1924 to 1.2074   7.5         ``signoff sim signoff/ladder.toml ladder_ratio
+                                                                           --schematic --samples 30``, on the old schematic
+1.41 by 12.835 um units, schematic          1.1968 to 1.2032   3.2         same, on the new schematic
+1.41 by 12.835 um units, extracted          1.1962 to 1.2043   4.1         ``signoff run signoff/ladder.toml``
+==========================================  =================  ==========  ===============================================
+
+The row ``ladder_setpoint`` holds the mean and 3 sigma of 30 samples within 5 mV of 1.200 V, and the old units miss it. The sigma of 30 samples scatters by about 13%, and the extracted run read 1.35 mV, where other seeds gave 1.27 and 1.11 mV (``--seed 2`` and ``--seed 3``) against the kit's 1.10 mV. On the output error, the ladder's 7.5 mV was one term of the 18.0 mV of 3 sigma at ss_cold. Taken in root-sum-square, the new units bring that to about 16.7 mV, which puts the row output_error about 1.3 mV further inside its 24 mV.
+
+Effect of the larger units on the whole regulator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The larger units carry about four times the capacitance to the substrate. The loop bench reads 73.1 / 86.8 degrees at tt and 67.4 / 84.5 degrees at ff_hot (50 uA / 5 mA), against 73.8 / 87.4 and 68.2 / 85.3 before (``signoff sim signoff/gruldo.toml loop --corner tt,ff_hot --samples 0``, core extracted, ladder schematic). The undershoot at ff_low_supply is 124.5 mV against 122.4 mV before, and the settled error 3.5 mV (``signoff sim signoff/gruldo.toml step --corner ff_low_supply --samples 0``, same views).
+
+The model bench stops on the ladder's pole. Its single-pole fit of the tap up to 200 MHz reads an rms log error of 0.053 at tt, 0.072 at ss_cold, 0.037 at ff_hot and 0.077 at ff_low_supply, over its bound of 0.05, because the ladder's distributed capacitance now bends the tap's response below 200 MHz. With the fit taken to 50 MHz, as the input path already is, a copy of the project met the bound and gave model errors of 4.36% at ss_cold and 2.78% at ff_low_supply, with the pass device extracted (``signoff sim signoff/gruldo.toml model --corner ss_cold,ff_low_supply`` on that copy).
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Once the whole regulator simulates the drawn leaves, a slip in a schematic alone stops at LVS and never reaches the benches. Each circuit fault therefore plants the same slip in the layout script and in the schematic, so LVS still matches.
+
+=====================  ============================================  ========================  =========================================
+Fault                  Slip                                          Build                     Result on a patched copy
+=====================  ============================================  ========================  =========================================
+``ladder_tap_slip``    lower chain hung from ``tap_rise`` instead    ``make netlists layout``  LVS matches, ladder_setpoint reads 1.1664
+                       of ``fb``, in the schematic's label and in                              to 1.1741 V (``signoff run
+                       the layout's link from unit 2                                           signoff/ladder.toml``)
+``pass_length_slip``   L=0.25 in place of 0.15, in the schematic                               DRC clean, LVS matches, the model bench
+                       and in the layout's length and finger pitch                             reads 24.5% at ss_cold against 20%,
+                                                                                               with the fit taken to 50 MHz
+=====================  ============================================  ========================  =========================================
+
+The layout script gives the finger pitch explicitly, because the kit's generator does not step it with the length (0.48 um at L=0.15 and 0.54 um at L=0.25). If you change the device's length, you change the pitch with it. The ladder's configuration also runs ladder_tap_slip against its own row, so you see at once whether the drawn slip still matches its schematic.
+
+Other failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Contacts on two sides of a resistor's ring collided
+   With mcon rows on both the bottom and the left side of the damping resistor's ring, the kit's generator placed two contacts 0.19 um apart at the corner (mcon.2). The ring now has contacts on its bottom side only, where the ``vss`` strap joins it.
+
+Two via2 rows crowded the ring tie
+   A via2 row on the ring's metal 2 sat 0.195 um from the top of the source stripes' via2 columns (via2.2). The source plate now carries its via2 row 0.32 um above the columns.
+
+A label on a device's own metal is no port
+   The ladder's south ``vss`` label first sat on the guard ring's metal 1, which belongs to the kit's device cell, and Magic placed it on space. The ring's south and east sides now have metal 1 of the top cell under the labels.
+
+Power-good comparator layout
+----------------------------
+
+The comparator is one cell, ``gruldo_pgcomp``, drawn by ``layout/gruldo_pgcomp.tcl`` and judged alone by ``signoff run signoff/pgcomp.toml``. It measures 57.5 by 27.2 um (1,564 um2, against 2,500 um2 in the area estimate). The ``vss`` rail runs along the south edge with the nfets standing on it, and the ``vin`` rail runs along the north edge with the pfets hanging from it. The input pair sits between the two rows in its own n-well. The logic is at the west end, as columns of a pfet over an nfet joined by metal 3, and the hysteresis steering switches and tap switches are at the east end, in an n-well that joins the north row's well. Nets between the rows run on metal 2 tracks.
+
+The input pair is one kit device of 18 fingers (W=5, L=1), ordered D AA BB BB AA AA BB BB AA D. Counting its 19 diffusion stripes from 0 at the west end, the A drains (``mirror``) are stripes 2, 8, 10 and 16 and the B drains (``out1``) are stripes 4, 6, 12 and 14, so both centroids fall on the centre stripe. The odd stripes and both end stripes are the tail. The end dummies have gate, source and drain on the tail, so LVS drops them. The device's ring is the pair's body tie and is strapped to the tail. The mirror units M3 and M4 stay single W=4 L=4 fingers, as in the schematic, drawn as mirror images with their drains on the inner side and a dummy tied to ``vss`` on each outer side. M5 is the same unit twice around a shared drain, and the tail unit MT and the second-stage unit M6 share a ring beside each other on ``vbp``.
+
+Ports
+~~~~~
+
+Every port is a label on metal at the cell edge. Coordinates are from the cell's lower-left corner.
+
+=========  ===================  =========  ==========================================
+Port       Edge                 Layer      Position (um)
+=========  ===================  =========  ==========================================
+vin        west and east        metal 1    rail from y 25.5 to 26.7, x 0 to 57.5
+vss        west, east, south    metal 1    rail from y 0 to 1.2, x 0 to 57.5
+vbp        north                metal 3    x 27.85 to 28.15, at y 27.2
+por_n      north                metal 3    x 2.75 to 3.05, at y 27.2
+pg         north, west end      metal 3    x 1.57 to 1.87, at y 27.2
+vref       west                 metal 2    y 11.03 to 11.33, at x 0
+tap_rise   east                 metal 2    y 13.55 to 13.85, at x 57.5
+tap_fall   east                 metal 2    y 12.35 to 12.65, at x 57.5
+=========  ===================  =========  ==========================================
+
+Trip bench
+~~~~~~~~~~
+
+``benches/pgcomp_trips.sp`` drives the comparator as the macro does. The core's own bias (the schematic netlist of ``gruldo_bias``) gives ``vbp`` and ``por_n``, and a copy of the ladder (the schematic netlist of ``gruldo_ladder``) gives the taps. ``vout`` comes through a res_high_po_5p73 of L=1 (about 190 Ohm) with the 100 pF cap_mim_m3_1 load, ``vref`` through 10 kOhm of res_high_po and 1 pF of cap_mim_m3_1, and ``pg`` drives 50 fF of cap_mim_m3_1. The supply ramps up in 10 us, and ``vout`` then sweeps from 1.25 V to 0.95 V and back at 1 mV/us. The bench refuses the run unless ``por_n`` and ``pg`` are high before the sweep, ``pg`` crosses half of ``vin`` on each sweep, and it stays put after each trip.
+
+The bias sets the comparator's tail current as in the whole regulator. The tail current was read at each corner from a copy of the dc bench (50 uA) that saves the tail device's current, run by ``signoff sim`` on ``signoff/gruldo.toml``, and from a copy of the trip bench run with ``--schematic``. Neither copy is kept.
+
+===========  =======================  =======================  ==================
+Corner       Tail, whole regulator    Tail, trip bench (uA)    vbp, regulator /
+             (uA)                                              bench (V)
+===========  =======================  =======================  ==================
+tt           0.995                    0.995                    0.6186 / 0.6184
+ss_cold      0.762                    0.761                    0.3854 / 0.3853
+ff_hot       1.374                    1.375                    0.8754 / 0.8752
+===========  =======================  =======================  ==================
+
+Trip points
+~~~~~~~~~~~
+
+The taps alone would trip at the ladder ratios, 24/40 of ``vout`` falling and 21/40 rising, which is 1.000 V and 1.143 V with ``vref`` at 0.600 V. The hysteresis current moves both trips inward, by about 10 mV falling and 14 mV rising.
+
+=========  ==================  ==================  ==================  ==================
+Corner     Fall, schematic     Fall, extracted     Rise, schematic     Rise, extracted
+           (V)                 (V)                 (V)                 (V)
+=========  ==================  ==================  ==================  ==================
+tt         1.0109              1.0108              1.1292              1.1294
+ss_cold    1.0139              1.0137              1.1257              1.1260
+ff_hot     1.0101              1.0099              1.1298              1.1300
+=========  ==================  ==================  ==================  ==================
+
+The extracted figures are from ``signoff run signoff/pgcomp.toml`` and the schematic ones from ``signoff sim signoff/pgcomp.toml pgcomp_trips --corner tt,ss_cold,ff_hot --schematic``. The limits are a fall of at most 1.026 V (the level that a legal load step reaches, 1.176 V less 150 mV) and a rise from 1.00 V to 1.176 V. Extraction moves the trips by less than 0.3 mV. The extracted ``vtap`` carries 16.0 fF (5 fF estimated), ``out1`` 18.7 fF (3 fF), ``out2`` 10.3 fF (3 fF), ``pg_b`` 13.5 fF (3 fF) and ``pg`` 4.8 fF before the pin (10 fF), summed from ``signoff extract signoff/pgcomp.toml gruldo_pgcomp``. The tail carries 45.1 fF, most of it the pair's own n-well.
+
+With 30 samples of mismatch at tt, on the extracted comparator, every sample meets both rows (``signoff sim signoff/pgcomp.toml pgcomp_trips --corner tt --samples 30 --out build/sim/pgcomp30``). The same 30 samples are the configuration's mismatch rows, so ``signoff run`` repeats them.
+
+===============  ==========  ==========  ==========  ==============  ==================
+Trip             Least (V)   Most (V)    Mean (V)    Sigma (mV)      Mean less and plus
+                                                                     3 sigma (V)
+===============  ==========  ==========  ==========  ==============  ==================
+Fall             1.0029      1.0192      1.0107      4.20            0.9981 to 1.0233
+Rise             1.1211      1.1392      1.1293      4.62            1.1154 to 1.1431
+===============  ==========  ==========  ==========  ==============  ==================
+
+The samples include the ladder's and the bias's mismatch. Over the same samples the ladder's ratio at ``tap_fall`` varies by 0.062% (sigma), about 0.6 mV of the fall's 4.2 mV, so most of the spread is the pair's (a copy of the trip bench that prints the ratio, not kept). The fall's 3 sigma of 12.6 mV is inside the 14 mV that the schematic's pair sizing allows.
+
+Diffusion stress on the drawn pair
+   Extraction leaves out ``sa`` and ``sb``, so one run gave each device its drawn values on a copy of the comparator's schematic netlist. Pair finger k (0 to 17 along the row) has sa = 0.29 + 1.29 k and sb = 0.29 + 1.29 (17 - k) um, every single-finger analog device 0.29 um on both sides, and each finger of M5 0.29 and 4.58 um. The trips moved as below (the trip bench at each corner, without mismatch).
+
+   =========  =======================  =======================
+   Corner     Fall, without / with     Rise, without / with
+              sa and sb (V)            sa and sb (V)
+   =========  =======================  =======================
+   tt         1.0109 / 1.0113          1.1292 / 1.1330
+   ss_cold    1.0137 / 1.0135          1.1257 / 1.1304
+   ff_hot     1.0101 / 1.0107          1.1298 / 1.1330
+   =========  =======================  =======================
+
+   With only the pair's fingers given their values, both trips rise by about 2.3 mV at tt. The A device holds the two fingers next to the end dummies, whose 1.58 um of diffusion on the outer side makes them carry more than the inner fingers, so the pair has a systematic offset of about 1.3 mV at ``vtap``. The other devices' values move the fall down by about 1.8 mV and the rise up by about 1.4 mV, which widens the hysteresis, and M5's values alone change neither trip. Every figure stays inside the rows. A second dummy finger at each end of the pair would reduce the offset, and was not tried. signoff refuses a deck that places none of the configuration's cells, so the copy also placed an unused ``gruldo_pgcomp`` on the supply. The netlist copies are not kept.
+
+The trip bench printed its figures before its checks
+   The first version measured ``fall`` and ``rise`` under the names that the rows read, and ngspice's ``meas`` prints each result as it is found. A run that a later check refused would still have handed both figures to signoff. The measures now have names of their own (``fall_level``, ``rise_level``), and the bench prints ``fall`` and ``rise`` only after every check has passed.
+
+Analog macro
+------------
+
+``gruldo_analog`` places the four drawn leaves and joins them, and every bench of the whole regulator simulates its flat extraction (``signoff/gruldo.toml`` lists it with its layout). The leaves stay listed with their own layouts too, so the model bench and the stress bench, which name leaves in ``cell``, get each leaf's own extraction. ``signoff run signoff/analog.toml`` checks the assembly alone: DRC, LVS against ``spice/gruldo_analog.spice`` over the leaves' LVS netlists, and the start-up on a 10 us ramp with 100 pF and 50 uA on ``vout``.
+
+The core sits at the origin. The pass device is placed east of it so that its gate strap lines up with the core's gate exit, 3 um away, and the metal 1 gate strap runs between two ``vin`` shields carried over from the core to the pass device's own ``vin`` straps. The comparator and the ladder sit under the core, the ladder's taps facing the comparator's across a gap of 4.75 um, with a wiring channel of 6 um under the core for ``fb``, ``vbp``, ``por_n`` and the comparator's ``vin``. The ``vout`` pin is a block of metal 3 and 4 that continues the pass device's bus east, and the core's ``vout`` (Cc's top plates and the offset-mode switches) reaches it on metal 2 above the pass device. The ladder's top is its own metal 3 sense strap, 1 um wide, from the pin down the east side and along the channel. ``vss`` is a metal 1 bus under the comparator and the ladder, joined to the core's east riser. ``vref`` runs down the west side from the core to the comparator. The assembly covers 52,674 um2 (``signoff run signoff/analog.toml``), against 47,000 um2 estimated.
+
+Straps, by hand
+~~~~~~~~~~~~~~~
+
+Extraction is capacitance only, so the resistance of the supply and output straps comes from the kit's sheet resistances (0.125 Ohm/sq on metal 1 and 2, 0.047 Ohm/sq on metal 3 and 4, from its tech LEF) and the drawn sizes.
+
+==========================================  ================  ==========  ============
+Path                                        Squares           Ohm         Drop (mV)
+==========================================  ================  ==========  ============
+``vout``, pass device's bus to its east     pass notes        0.064       0.32 at 5 mA
+edge
+``vout``, the pin block on metal 3 and 4,   0.8               0.019       0.09 at 5 mA
+12 um into a 15.2 um bus
+``vin``, pin over the pass device's bus     pass notes        0.047       0.24 at 5 mA
+Ladder sense, metal 3 1 um wide             219               10.3        0.10 at 9.3 uA
+Core ``vss`` riser (metal 2, 0.3 um) and    120 and 78        24.7        0.86 at 35 uA
+bus (metal 1, 1 um) to the pin
+Comparator ``vin``, metal 3 0.6 um          263               12.4        0.04 at 3 uA
+==========================================  ================  ==========  ============
+
+The load current never flows in ``vss``, which carries only the core's, the ladder's and the comparator's own current. The drop on the ``vout`` straps lies inside the loop, because the ladder senses at the pin, and the sense strap's own drop raises ``vout`` by 0.1 mV. The core's ground sits 0.9 mV above the pin in normal mode and about 5 mV above it with the offset-mode sink's 0.2 mA, which moves no input of the amplifier, whose pair compares ``vref`` with ``g1``.
+
+Extracted gate across the assembly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flat extraction of the assembly carries 79.7 fF on ``gate``, against 35 fF of estimates (15 fF in the core's schematic and 20 fF in the pass device's): 39.8 fF to ``vin``, 11.4 fF to ``vout``, 11.1 fF to ``vss``, 6.1 fF to ``d1``, 4.3 fF to ``c1``, 3.8 fF to ``vbp`` and 2.9 fF to ``s2``, summed from ``build/signoff/gruldo/netlists/gruldo_analog.spice``. The core alone carries 33 fF and the pass device alone 46 fF, so the strap between them adds under 1 fF. On the step bench the undershoot at ff_low_supply reads 126.7 mV on the extracted macro, against 122.4 mV with only the core extracted (``signoff sim signoff/gruldo.toml step --corner ff_low_supply --samples 0``).
+
+The comparator's ``vss`` joint broke the wide-metal spacing rule
+   A metal 1 block over the comparator's whole ``vss`` rail, joined to the bus under it, made one region over 3 um wide, which must keep 0.28 um from other metal 1 (m1.3ab, ten places inside the comparator). The rail and the bus are now joined by three strips 1 um wide, and the ladder's by three more.
+
+A via2 on a metal 3 stub lost its enclosure
+   The via2 that drops ``vbp`` onto the comparator's pin sat on a 0.3 um stub, which leaves 0.05 um of metal 3 where 0.065 um is needed (m3.4). The stub is 0.5 um wide above the comparator's edge.
+
+The model's ladder fit stopped on the larger units
+   With the 1.41 um units the ladder carries about four times its capacitance to the substrate, and its tap no longer looks like one pole up to 200 MHz (rms log error 0.053 to 0.077 against the bound of 0.05 at three corners). The tap is now fitted up to 50 MHz, ten times the loop's crossover and the same span as the amplifier's input path, and the bound is unchanged.
+
+A bench could start with the controller released
+   signoff renames inner nets only in a cell placed at the top of a deck, and ngspice only warns about an ``.ic`` on a missing node, so a bench that set ``pordly`` under a new level would start with the power-on delay charged. ``g1``, ``nres`` and ``pordly`` are now ports of ``gruldo_core`` and ``gruldo_analog``, and every bench that sets ``pordly`` stops with an error when it does not start under 50 mV (checked with a copy of the dc bench that set it to 1 V, which signoff reported as an ngspice error).
+
+A controller flip-flop flipped in a quiet stretch of offset mode
+   In one mismatch sample of the offset bench on the extracted macro (sample 14 at tt), the key was taken and ``offset_en`` rose, and 225 ns later it fell with no clock edge and no reset, so the bench stopped with "the key did not enter offset mode". ``vout`` was slewing quietly towards ``vref`` and ngspice had taken a 7 ns step, across which the flip-flop's state moved. The same deck with a 5 ns ceiling on the step holds offset mode, so the offset bench and the tester's sequence now cap the step at 5 ns, at no cost in run time (about 60 s a sample).
+
 Supply ramp and dip
 -------------------
 
 These runs are from the schematic at tt and are kept outside CI. ``make supply-ramp`` starts the regulator on a supply ramp of 1 ms from 0 V with a 24 kOhm load, because a current sink would pull ``vout`` below ground while the pass device is off. ``make supply-dip`` powers up on the 10 us ramp, then takes ``vin`` from 1.8 V to 1.2 V in 1 us, holds it for 20 us and brings it back in 1 us, at 50 uA and at 5 mA. Times in the dip are from the mid-point of each ``vin`` edge.
 
-===========================================  ==============  ==============  ==============
-Figure                                       Ramp            Dip, 50 uA      Dip, 5 mA
-===========================================  ==============  ==============  ==============
-``por_n`` rises                              626.8 us,       stays high      stays high
+===========================================  =================  =================  =================
+Figure                                       Ramp               Dip, 50 uA         Dip, 5 mA
+===========================================  =================  =================  =================
+``por_n`` rises                              626.8 us,          stays high         stays high
                                              ``vin`` 1.128 V
-``pg`` rises                                 626.8 us,       stays high      stays high
+``pg`` rises                                 626.8 us,          stays high         stays high
                                              ``vout`` 1.126 V
-``vout`` within 24 mV of 1.200 V             680.6 us,       at once         after 0.01 us
+``vout`` within 24 mV of 1.200 V             680.6 us,          at once            after 0.01 us
                                              ``vin`` 1.225 V
-``vout`` lowest in the dip                                   1.171 V         1.001 V
-``vout`` highest after the dip                               1.207 V         1.224 V
-``vout`` at the end                          1.198 V         1.198 V         1.197 V
-``pg`` high with ``vout`` under 1.00 V       never           never           never
-===========================================  ==============  ==============  ==============
+``vout`` lowest in the dip                                      1.171 V            1.001 V
+``vout`` highest after the dip                                  1.207 V            1.224 V
+``vout`` at the end                          1.198 V            1.198 V            1.197 V
+``pg`` high with ``vout`` under 1.00 V       never              never              never
+===========================================  =================  =================  =================
 
 ``vout`` stays under 0.37 V until ``vin`` reaches 1.117 V (620.8 us), where the bias starts and ``vout`` jumps to follow ``vin`` through the pass device. ``por_n`` rises 6 us later, with the core tracking ``vin`` in dropout, and ``pg`` rises with it because ``vout`` is already above the rising trip. The controller sees a clean reset. At 5 mA in the dip the pass device drops 0.18 V, ``vout`` sits at 1.017 V above the comparator's falling trip, and ``pg`` stays high.
 

@@ -5,11 +5,12 @@ SIGNOFF_SPEC := $(BUILD)/signoff
 
 .PHONY: datasheet startup-plot loop-plot psrr-plot
 
-# Fill the datasheet's tables from the last sign-off runs of the regulator and the core
+# Fill the datasheet's tables from the last sign-off runs of the regulator and the drawn cells
+DRAWN_CONFIGS := core pass ladder pgcomp analog
 datasheet:
 	python3 scripts/datasheet.py \
 	  --source signoff/gruldo.toml $(SIGNOFF_SPEC)/gruldo/spec/values.csv \
-	  --source signoff/core.toml $(SIGNOFF_SPEC)/core/spec/values.csv \
+	  $(foreach config,$(DRAWN_CONFIGS),--source signoff/$(config).toml $(SIGNOFF_SPEC)/$(config)/spec/values.csv) \
 	  --pending signoff/pending --doc doc/datasheet.rst
 
 # Start up at tt and plot the supply, output, power good and bias

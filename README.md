@@ -5,16 +5,22 @@ Gruldo is a capacitor-less low-dropout regulator hard macro for the always-on do
 ## Block diagram
 
 ```
- vin ─┬───────────────────────────────┬──────────────┐
-      │            core               │              │
-      │  bias ── error amplifier ── gate ──► pass pfet ├──► vout ── 100 pF, load
-      │  (por_n)  pair, folded split  │              │
-      │           mirror ◄── Cc ──────┼──────────────┤
-      │  test switches (tap dummy) ◄──┼── fb ◄── ladder ── tap_rise, tap_fall
-      └──────▲─────────────▲──────────┘                     │
-             │ enables     │ por_n           power-good comparator ──► pg
-       test controller ◄── tck, tdi, rst_n, pg
+ ┌─ gruldo_analog, drawn ─────────────────────────────────────────────────────┐
+ │ ┌─ gruldo_core ──────────────────────────┐        ┌─ gruldo_pass ─┐         │
+ │ │ bias ── error amplifier ──────── gate ─┼────────┤ pass pfet     ├─┬──────┼──► vout
+ │ │ (por_n)  pair, folded split mirror     │   vin  └───────────────┘ │      │    100 pF, load
+ │ │          ◄── Cc ──────────────── vout ─┼──────────────────────────┤      │
+ │ │ test switches (tap dummy) ◄──── fb ────┼──┐  ┌─ gruldo_ladder ─┐  │sense │
+ │ └──▲──────────────────── por_n, vbp ─────┘  └──┤ fb, taps        ├──┘      │
+ │    │ enables           ┌─ gruldo_pgcomp ─┐    └────┬────────────┘         │
+ │    │                   │ power good      │◄── taps ┘                       │
+ │    │                   └────────┬────────┘                                 │
+ └────┼────────────────────────────┼──────────────────────────────────────────┘
+      │                            ▼ pg
+ test controller (cell netlist) ◄── tck, tdi, rst_n, pg
 ```
+
+The bias, error amplifier and test switches form the drawn core, and the pass device, the feedback ladder and the power-good comparator are drawn cells of their own. `gruldo_analog` places and joins the four. The test controller is synthesised to sky130_fd_sc_hd cells and simulated from their SPICE, and it is not drawn into the macro yet.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -97,7 +103,7 @@ To run the tests:
 make test
 ```
 
-`make all` builds the xschem netlists, draws the core in Magic (`build/layout`), writes the core's netlists for LVS and for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml` checks the drawn core alone (DRC, LVS, extraction and its start-up bench), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted core. `bash .ci/run` does all of this from a clean build, as CI does. Three whole runs of `.ci/run` from a clean clone with an empty HOME took 1003 to 1362 s (17 to 23 minutes) on 8 cores. In the 1013 s run, the core's configuration took about 25 s, the rows of the whole regulator (its benches, the model at four corners, the controller's benches and flow and the tester's sequence) 781 s, and its three planted faults 207 s.
+`make all` builds the xschem netlists, draws each drawn cell in Magic (`build/layout/CELL`), writes their netlists for LVS and the core's for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml`, `pass.toml`, `ladder.toml`, `pgcomp.toml` and `analog.toml` check each drawn cell alone (DRC, LVS, extraction and its own rows), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted analog macro. `bash .ci/run` does all of this from a clean build, as CI does. CI_TIME_TEXT
 
 These runs are kept outside CI, or repeat a part of it, and their results are in the design notes:
 
@@ -106,10 +112,10 @@ These runs are kept outside CI, or repeat a part of it, and their results are in
 | `make crossings` | the shortest bench of each block at five crossings beyond the CI corners, with a table in `build/crossings/table.rst` |
 | `make supply-ramp`, `make supply-dip` | start-up on a 1 ms ramp, and a dip of `vin` to 1.2 V for 20 us, at tt |
 | `make loop-probe` | a Middlebrook probe in the normal-mode loop, to compare with the loop bench |
-| `make core-plot` | the picture of the drawn core in `doc/core_layout.png` |
+| `make core-plot`, `make analog-plot` | the pictures of the drawn core and of the analog macro in `doc/` |
 | `make model-plot` | the model bench at tt, with `vout` and the gate on the load step, model against transistors, in `doc/step_model_tt.png` |
-| `make startup-plot`, `make loop-plot`, `make psrr-plot` | start-up, loop gain at 50 uA and 5 mA, and supply rejection at tt on the extracted core, plotted in `doc/` |
-| `make datasheet` | fills the tables of `doc/datasheet.rst` from `build/signoff/gruldo` and `build/signoff/core` after a sign-off run |
+| `make startup-plot`, `make loop-plot`, `make psrr-plot` | start-up, loop gain at 50 uA and 5 mA, and supply rejection at tt on the extracted analog macro, plotted in `doc/` |
+| `make datasheet` | fills the tables of `doc/datasheet.rst` from `build/signoff` after a sign-off run of every configuration |
 | `make ctrl-bench`, `make ctrl-reset` | the controller's testbench and reset test in Icarus, on the RTL and on the synthesised netlist |
 | `make ctrl-flow` | the stock OpenROAD flow on the controller at the slow and fast corners with a 5% derate, in `build/ctrl/flow` |
 
@@ -118,13 +124,13 @@ These runs are kept outside CI, or repeat a part of it, and their results are in
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells: bias, error amplifier, test switches, pass device, ladder, power-good comparator |
-| spice | hand-written levels above them: `gruldo_core` and the macro `gruldo` |
-| layout | the Magic Tcl script that draws the core |
+| spice | hand-written levels above them: `gruldo_core`, `gruldo_analog` and the macro `gruldo` |
+| layout | one Magic Tcl script for each drawn cell: the core, pass device, ladder, comparator and the analog macro |
 | rtl, synth | the test controller and its Yosys script |
 | model | the Verilog-A model of the regulator |
 | flow | the controller's OpenROAD configuration, constraints and slack report |
 | benches | ngspice testbenches, one per bench of the sign-off configurations, the crossing, supply and loop-probe benches, the model's block runs (`benches/model`) and the controller's SystemVerilog testbenches (`benches/ctrl`) |
-| signoff | the configurations of the whole regulator and of the core, the locked limits, the pending list, and the crossing corners |
-| scripts | the controller's SPICE converter, state holder, Icarus runner and flow script, the model's fits, the start-up, supply-event and crossing measurements, the readers of signoff's tables, the datasheet tables and the plots |
+| signoff | the configurations of the whole regulator and of each drawn cell, the locked limits, the pending list, and the crossing corners |
+| scripts | the controller's SPICE converter, state holder, Icarus runner and flow script, the model's fits, the diffusion-stress bench, the start-up, supply-event and crossing measurements, the readers of signoff's tables, the datasheet tables and the plots |
 | tests | pytest tests, their inputs in `tests/cases`, and planted faults in `tests/faults` |
 | doc | datasheet, design review, design notes and plots |
