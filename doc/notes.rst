@@ -495,7 +495,22 @@ ss, 100 C  10.90           ``signoff sim signoff/pass.toml pass_drive
                            --corner ss_cold --at temp=100``
 =========  ==============  ================================================
 
-The row is missed at ss_cold, and the schematic reads 3.90 mA there (``--schematic``). The device was sized at ss, 1.62 V, 100 C, where it gives 10.9 mA, but with 1.12 V from source to gate it runs below the point where its current stops rising with temperature, so it is weakest cold. At ss_cold it reaches 5 mA with its gate at 0.468 V (7.66, 6.84, 6.06 and 5.31 mA at 0.40, 0.42, 0.44 and 0.46 V, ``--at vgate=0.4,0.42,0.44,0.46``), which is 0.17 V above the amplifier's 0.3 V floor. Meeting the row at 0.5 V would need about W=506 in place of 400, which would move the loop, the supply rejection and the undershoot of the whole regulator, so the device is left as it is and the row stands unmet.
+The row is missed at ss_cold, and the schematic reads 3.90 mA there (``--schematic``). The device was sized at ss, 1.62 V, 100 C, where it gives 10.9 mA, but with 1.12 V from source to gate it runs below the point where its current stops rising with temperature, so it is weakest cold. At ss_cold it reaches 5 mA with its gate at 0.468 V (7.66, 6.84, 6.06 and 5.31 mA at 0.40, 0.42, 0.44 and 0.46 V, ``--at vgate=0.4,0.42,0.44,0.46``), which is 0.17 V above the amplifier's 0.3 V floor. Meeting the row at 0.5 V needs about W=506 in place of 400. Two wider devices were drawn and run on the extracted macro, each with the cells east of the pass device moved by its extra width (``signoff run signoff/pass.toml``, ``signoff run signoff/analog.toml`` and ``signoff sim signoff/gruldo.toml step``, ``loop``, ``psrr`` and ``model`` at the four corners, ``--samples 0``, on a copy of the project):
+
+======================================  ==================  ==================  ==================
+Figure                                  W=400, nf=80        W=480, nf=96        W=520, nf=104
+======================================  ==================  ==================  ==================
+Drive at ss_cold, gate at 0.5 V (mA)    3.95                4.74                5.14
+Undershoot, tt / ss_cold / ff_hot /     98.4 / 87.9 /       107.3 / 93.2 /      110.3 / 95.9 /
+ff_low_supply (mV)                      121.0 / 126.7       129.0 / 132.1       132.7 / 135.2
+Least phase margin, 50 uA (deg)         66.1                65.6                65.4
+Least psrr_10k (dB)                     44.5                44.8                44.9
+model_agreement, ss_cold (%)            4.32                3.83                3.90
+pass_length_slip's figure, ss_cold (%)  24.4, caught                            13.2, not caught
+Short-circuit current (mA)              99                                      141.6
+======================================  ==================  ==================  ==================
+
+W=480 still misses the row. W=520 meets it, but spends 8.5 mV of the undershoot's margin at ff_low_supply (4.8 mV left under the 140 mV design target), raises the short-circuit current to 141.6 mA, past what the buses were sized for, and hides the planted length slip from the model bench. The regulator holds every row at ss_cold with W=400, because the amplifier takes the gate down to 0.468 V there, so the device stays at W=400 and the row stays open in ``signoff/pending`` with its best figure.
 
 Extracted gate and output
 ~~~~~~~~~~~~~~~~~~~~~~~~~

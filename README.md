@@ -38,27 +38,29 @@ The input pair of the error amplifier, and the pair of the power-good comparator
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/gruldo.toml` of CI, with the drawn core (bias, error amplifier, test switches) simulated from its extracted layout (capacitance only) and the pass device, ladder, comparator and controller from their schematics (xschem netlists with estimated wire loads, the controller at transistor level from the kit's cell SPICE). ff_low_supply is a corner of the project's own (ff, 1.62 V, 100 C, resistors and capacitors high), at which every row runs. The model rows compare `model/gruldo.va`, fitted at each corner from block runs of the extracted core, the pass cell and the ladder, with those transistors on the same load step.
+Every figure below comes from the run `signoff run signoff/gruldo.toml` of CI, with the analog macro (core, pass device, ladder and power-good comparator) simulated from the flat extraction of `gruldo_analog` (capacitance only) and the controller at transistor level from the kit's cell SPICE. ff_low_supply is a corner of the project's own (ff, 1.62 V, 100 C, resistors and capacitors high), at which every row runs. The model rows compare `model/gruldo.va`, fitted at each corner from block runs of the extracted core, pass device and ladder, with those transistors on the same load step.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_low_supply |
 |---|---|---|---|---|---|
-| Output, mean minus and plus 3 sigma of 30 samples, worst load (V) | 1.176 to 1.224 | 1.180 to 1.215 | 1.178 to 1.214 | 1.181 to 1.219 | |
-| Phase margin, loop bench, 50 uA / 5 mA (deg) | at least 45 | 73.8 / 87.4 | 78.5 / 88.2 | 68.2 / 85.3 | 75.1 / 88.7 |
-| Undershoot, 50 uA to 5 mA in 100 ns (mV) | at most 150 | 95.9 | 83.0 | 114.4 | 122.4 |
-| Line, 1.98 V to 1.62 V at 5 mA (mV) | at most 12 | | 1.6 | | |
+| Output, mean minus and plus 3 sigma of 30 samples, worst load (V) | 1.176 to 1.224 | 1.181 to 1.213 | 1.179 to 1.211 | 1.182 to 1.217 | |
+| Phase margin, loop bench, 50 uA / 5 mA (deg) | at least 45 | 71.8 / 86.1 | 76.6 / 87.0 | 66.1 / 84.5 | 73.2 / 87.4 |
+| Undershoot, 50 uA to 5 mA in 100 ns (mV) | at most 150 | 98.4 | 87.9 | 121.0 | 126.7 |
+| Overshoot, 5 mA to 50 uA in 100 ns (mV), own row | at most 150 | 91.1 | 87.4 | 102.9 | 114.7 |
+| Settling within 2 mV after a step (us), own row | at most 5 | 0.60 | 0.63 | 0.41 | 0.58 |
+| Line, 1.98 V to 1.62 V at 5 mA (mV) | at most 12 | | 1.3 | | |
 | Supply rejection at 10 kHz, 5 mA (dB) | at least 40 | 48.5 | 44.5 | 49.6 | 47.1 |
-| Supply rejection at 1 MHz, 5 mA (dB), stretch | at least 20 | 21.7 | 19.9 | 22.9 | 19.4 |
+| Supply rejection at 1 MHz, 5 mA (dB), stretch | at least 20 | 21.5 | 19.7 | 22.7 | 19.2 |
 | Quiescent current, 50 uA load (uA) | at most 60 | 48.0 | | | |
 | Offset-mode reading less normal offset, 30 samples (mV) | at most 1 | 0.17 | | | |
-| Offset-mode reading less normal offset, nominal (mV) | at most 1 | 0.15 | 0.37 | 0.33 | 0.13 |
-| Settled error stepping loads (mV) | at most 24 | 3.2 | 4.3 | 2.6 | 3.5 |
-| Bias ready from the start of the ramp (us) | at most 20 | 11.7 | 15.8 | 11.0 | 11.3 |
-| Regulator ready from the start of the ramp (us) | at most 50 | 16.4 | 22.3 | 14.8 | 16.9 |
-| Undershoot, model / transistors of the model bench (mV) | model at most 80, stretch | 101.5 / 97.8 | 91.7 / 88.0 | 120.7 / 117.1 | 126.4 / 122.8 |
-| Model against transistors on undershoot (%) | at most 20 | 3.8 | 4.2 | 3.1 | 3.0 |
-| Gate swing on the step, model / transistors (mV), printed | | 379 / 375 | 335 / 333 | 459 / 453 | 464 / 459 |
+| Offset-mode reading less normal offset, nominal (mV) | at most 1 | 0.16 | 0.36 | 0.34 | 0.13 |
+| Settled error stepping loads (mV) | at most 24 | 3.2 | 4.3 | 2.6 | 3.4 |
+| Bias ready from the start of the ramp (us) | at most 20 | 11.7 | 15.8 | 11.1 | 11.3 |
+| Regulator ready from the start of the ramp (us) | at most 50 | 16.4 | 22.4 | 14.9 | 16.8 |
+| Output shift with the core's drawn sa and sb, 50 uA / 5 mA (mV), own row | at most 1 | 0.07 / 0.06 | | | |
+| Undershoot, model / transistors of the model bench (mV) | model at most 80, stretch | 105.6 / 101.5 | 95.1 / 91.1 | 125.9 / 121.9 | 130.9 / 127.4 |
+| Model against transistors on undershoot (%) | at most 20 | 4.0 | 4.3 | 3.2 | 2.7 |
 
-Power good stays high through every step, is never high with `vout` under 1.00 V during start-up, and drops in offset mode, at every corner. Every row of the specification is met at each corner where it holds. The stretch rows are missed where shown and gate nothing. `signoff/pending` is empty.
+Power good stays high through every step, is never high with `vout` under 1.00 V during start-up, and drops in offset mode, at every corner. Every row of the specification is met at each corner where it holds. The stretch rows are missed where shown and gate nothing. The output error at ss_cold is 20.7 mV, just over the 20 mV design target, and the undershoot at ff_low_supply is 126.7 mV against the 140 mV target. One row of the project's own is open in `signoff/pending`: the pass device's drive with its gate at 0.5 V is 3.95 mA at ss_cold against 5 mA (see below).
 
 | Controller and tester's sequence | Limit | Figure |
 |---|---|---|
@@ -71,21 +73,31 @@ Power good stays high through every step, is never high with `vout` under 1.00 V
 | Leakage mode by key, gate below vin / vout at the end (mV) | 150 / 1000 | 37 / 605 |
 | Normal again by key, vout less 1.200 V (mV), pg high | 24, 1 | 1.95, 1 |
 
-These rows come from the same run. The controller's rows come from Icarus and the stock OpenROAD flow, and the sequence rows from the whole regulator at tt, with the core extracted and the controller at transistor level. The datasheet, `doc/datasheet.rst`, lists every figure with its view and the run that made it.
+These rows come from the same run. The controller's rows come from Icarus and the stock OpenROAD flow, and the sequence rows from the whole regulator at tt, with the analog macro extracted and the controller at transistor level. The datasheet, `doc/datasheet.rst`, lists every figure with its view and the run that made it.
 
-The drawn core passes its own run, `signoff run signoff/core.toml`, with no DRC error in the kit's KLayout deck or in Magic's rules, an LVS match, and its bias ready from the start of a 10 us ramp in 11.7 us at tt, 15.8 us at ss_cold and 10.9 us at ff_hot (extracted), with the pass device, a 120 kOhm ladder and the 100 pF load drawn from kit devices around it. It covers 37,805 um2.
+Each drawn cell passes its own run with no DRC error in the kit's KLayout deck or in Magic's rules and an LVS match, with its own rows on the extracted cell:
 
-![The drawn core](doc/core_layout.png)
+| Cell | Run | Area (um2) | Own rows, extracted |
+|---|---|---|---|
+| `gruldo_core` | `signoff run signoff/core.toml` | 28,372 | bias ready 11.0 to 15.8 us on a 10 us ramp (at most 20) |
+| `gruldo_pass` | `signoff run signoff/pass.toml` | 2,431 | drive with the gate at 0.5 V, 19.9 / 3.95 / 44.2 mA at tt / ss_cold / ff_hot (at least 5, open at ss_cold) |
+| `gruldo_ladder` | `signoff run signoff/ladder.toml` | 1,492 | set point 1.1962 to 1.2043 V, mean and 3 sigma of 30 samples (1.195 to 1.205) |
+| `gruldo_pgcomp` | `signoff run signoff/pgcomp.toml` | 1,564 | falling trip 1.010 to 1.014 V (at most 1.026), rising 1.126 to 1.130 V (1.00 to 1.176), also with 30 samples |
+| `gruldo_analog` | `signoff run signoff/analog.toml` | 52,674 | bias ready 11.7 / 15.9 / 11.1 us and regulator ready 16.4 / 22.4 / 14.9 us on a 10 us ramp |
 
-The picture is made by `make core-plot` from the GDS that `make all` draws.
+The pass device was sized at ss, 1.62 V, 100 C, but it is weakest at ss_cold, where 5 mA takes its gate to 0.468 V. That is still 0.17 V above the amplifier's floor, so the regulator holds every row there, and the two wider devices that were tried cost more than they bought (design notes, Pass device and ladder layout).
+
+![The drawn analog macro](doc/analog_layout.png)
+
+The picture is made by `make analog-plot` from the GDS that `make all` draws, and `make core-plot` draws the core alone in `doc/core_layout.png`.
 
 ![vout stepping loads at tt](doc/step_tt.png)
 
-The plot is made by `make step-plot` at tt, with the core extracted.
+The plot is made by `make step-plot` at tt, with the analog macro extracted.
 
 ![vout and the gate on the load step at tt, model against transistors](doc/step_model_tt.png)
 
-The plot is made by `make model-plot` from the model bench at tt, on the extracted core with the pass device and ladder from their schematics.
+The plot is made by `make model-plot` from the model bench at tt, on the extracted core, pass device and ladder.
 
 ## Commands
 
@@ -103,7 +115,7 @@ To run the tests:
 make test
 ```
 
-`make all` builds the xschem netlists, draws each drawn cell in Magic (`build/layout/CELL`), writes their netlists for LVS and the core's for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml`, `pass.toml`, `ladder.toml`, `pgcomp.toml` and `analog.toml` check each drawn cell alone (DRC, LVS, extraction and its own rows), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted analog macro. `bash .ci/run` does all of this from a clean build, as CI does. CI_TIME_TEXT
+`make all` builds the xschem netlists, draws each drawn cell in Magic (`build/layout/CELL`), writes their netlists for LVS and the core's for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml`, `pass.toml`, `ladder.toml`, `pgcomp.toml` and `analog.toml` check each drawn cell alone (DRC, LVS, extraction and its own rows), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted analog macro. `bash .ci/run` does all of this from a clean build, as CI does.
 
 These runs are kept outside CI, or repeat a part of it, and their results are in the design notes:
 
