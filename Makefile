@@ -4,7 +4,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
-PLOT_VIEW := extracted core
+PLOT_VIEW := extracted analog macro
 
 .PHONY: all netlists test step-plot loop-probe clean
 all: netlists

@@ -263,12 +263,12 @@ controller logic                                           Icarus runs of the co
    * - Offset-mode reading less the amplifier offset in normal operation, magnitude (``offset_mode``)
      - at most 1
      - mV
-     - not measured
+     - 0.1706
      - 
      - 
      - 
-     - not measured
-     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
    * - Whole regulator stepping loads, worst settled error from 1.200 V (``regulation_typical``)
      - at most 24
@@ -444,7 +444,7 @@ controller logic                                           Icarus runs of the co
      - at most 1
      - mV
      - 0.1616
-     - 0.3601
+     - 0.3602
      - 0.3418
      - 0.1347
      - met
@@ -463,7 +463,7 @@ controller logic                                           Icarus runs of the co
    * - Offset mode entered by key, atest less vout, within the 1 mV of the offset-mode reading, magnitude (``sequence_offset_atest``)
      - at most 1
      - mV
-     - 0.1085
+     - 0.1086
      - 
      - 
      - 
@@ -473,7 +473,7 @@ controller logic                                           Icarus runs of the co
    * - Loop-gain mode entered by key, g1 less atest, within the 1 mV of the offset-mode reading, magnitude (``sequence_loop_g1``)
      - at most 1
      - mV
-     - 0.0008319
+     - 0.0008189
      - 
      - 
      - 
@@ -650,12 +650,6 @@ controller logic                                           Icarus runs of the co
      - Worst figure
      - Status
      - Reason
-   * - ``offset_mode``
-     - at most 1 mV
-     - not measured
-     - not measured
-     - not measured
-     - not in signoff/pending
    * - ``psrr_1m``
      - at least 20 dB
      - 22.73 dB at ff_hot
