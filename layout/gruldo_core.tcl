@@ -1,9 +1,4 @@
 # Gruldo core layout
-#
-# The kit's devices in rows, bottom to top: the bias resistors, the bias nfets and pfets, the
-# test switches, the tail units, the input pair, the split-length mirror, the fold sources, and
-# the capacitors. Between two rows lies a band of metal 1 buses; every terminal drops to its net's
-# bus in metal 2. Each net's buses, risers and port labels are written out below, net by net.
 
 # Device sizes (W, L in um), one finger each; a device of several fingers is drawn as
 # repeated fingers that LVS merges

@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""Gruldo diffusion-stress bench
-
-Magic's extraction drops the length-of-diffusion parameters sa and sb, which the kit's pfet_01v8
-weighs heavily. This bench measures each drawn gate's sa and sb from the core's GDS, puts them on
-the MOSFETs of the extracted core that signoff simulates, and runs the whole regulator's output at
-50 uA and 5 mA with and without them.
-
-The method:
-1. KLayout flattens the drawn GDS, and Magic extracts the flat cell as signoff does. Each device of
-   Magic's .ext has a point inside its gate, its W and L, and its terminals' nodes.
-2. For each MOSFET the gate is the poly over diffusion at that point. Along the channel, sa and sb
-   are the distances from the two gate edges to the ends of the continuous diffusion, through any
-   other gates, sampled across the width and averaged as BSIM4 does for an irregular diffusion
-   (1 / (sa + L/2) averaged over the width).
-3. The extracted netlist of signoff and Magic's .ext are the same circuit with other names for the
-   inner nets. Colour refinement from the port names matches every net; where symmetric nets remain,
-   one pair is fixed and refinement goes on.
-4. MOSFETs that share all four terminals, W and L are parallel fingers, so each group of the
-   extracted netlist takes its group's sa and sb pairs in any order. A MOSFET left unmatched, or a
-   group whose counts differ, fails the bench.
-"""
+"""Gruldo diffusion-stress bench"""
 
 import argparse
 import os
