@@ -757,17 +757,19 @@ ff_hot_high_rc      ff       1.98   100 C   high
 ff_cold_low_supply  ff       1.62   -20 C   low
 ==================  =======  =====  ======  =================
 
-Every row is met at every crossing, in the run of ``make crossings`` with the drawn core extracted and the other blocks from their schematics, without mismatch:
+Every row is met at every crossing, in the run of ``make crossings`` with the analog macro extracted and the controller from its cell netlist, without mismatch (run from a clean clone with an empty HOME, 430 s on 8 cores):
 
 ==================  ==============  ============  ==========  ============  ===========  ==================
 Crossing            Bias / ready    PM 50 uA /    Undershoot  psrr 10 kHz   Offset mode  vout 50 uA / 5 mA
                     (us)            5 mA (deg)    (mV)        / 1 MHz (dB)  (mV)         (V)
 ==================  ==============  ============  ==========  ============  ===========  ==================
-ss_cold_low_rc      15.2 / 19.8     71.2 / 84.7   81.7        42.3 / 21.8   0.33         1.196 / 1.195
-ss_hot_low_supply   12.4 / 18.1     74.1 / 88.6   116.6       47.0 / 20.0   0.40         1.199 / 1.197
-ff_hot_low_supply   12.2 / 15.5     67.3 / 85.6   116.6       45.9 / 21.9   0.07         1.199 / 1.196
-ff_hot_high_rc      11.5 / 17.8     75.3 / 88.8   119.8       49.8 / 20.0   0.31         1.202 / 1.198
-ff_cold_low_supply  14.1 / 17.8     72.6 / 85.5   81.6        43.8 / 21.9   0.09         1.196 / 1.195
+ss_cold_low_rc      15.2 / 19.9     68.7 / 83.5   85.5        42.3 / 21.7   0.34         1.196 / 1.195
+ss_hot_low_supply   12.3 / 18.0     71.7 / 87.3   120.8       47.0 / 19.9   0.41         1.199 / 1.197
+ff_hot_low_supply   12.0 / 15.4     65.2 / 84.5   121.6       46.0 / 21.7   0.08         1.200 / 1.196
+ff_hot_high_rc      11.7 / 17.9     73.4 / 87.6   123.0       49.7 / 19.9   0.32         1.202 / 1.198
+ff_cold_low_supply  14.1 / 17.8     70.7 / 84.4   85.0        43.8 / 21.6   0.09         1.196 / 1.195
 ==================  ==============  ============  ==========  ============  ===========  ==================
 
-The closest figures to the design targets are 42.3 dB of rejection at 10 kHz at ss_cold_low_rc and 67.3 degrees at ff_hot_low_supply and 50 uA. The stretch row at 1 MHz reads 19.97 dB at ss_hot_low_supply, just under its 20 dB. The nominal output stays within 5 mV of 1.200 V at every crossing, which leaves the mismatch its share of the 24 mV window. On the amplifier, pass device and switches as they were before the margins were widened, the same runs missed seven rows: 38.2 dB of rejection at ss_cold_low_rc, undershoots of 150.9 mV at ss_hot_low_supply and 152.8 mV at ff_hot_high_rc, offset-mode errors of 3.2 mV at ff_hot_low_supply and 7.7 mV at ff_hot_high_rc, and the stretch row at 1 MHz twice.
+The overshoot reads 78 to 113 mV and the settling 0.43 to 0.73 us at the crossings. With only the core extracted the same runs gave undershoots of 81.6 to 119.8 mV and phase margins of at least 67.3 degrees, so the drawn pass device, ladder and comparator cost about 4 mV of undershoot and 2 degrees at 50 uA. The stretch row at 1 MHz reads 19.87 dB at ss_hot_low_supply and 19.86 dB at ff_hot_high_rc, just under its 20 dB.
+
+The closest figures to the design targets are 42.3 dB of rejection at 10 kHz at ss_cold_low_rc and 65.2 degrees at ff_hot_low_supply and 50 uA. The nominal output stays within 5 mV of 1.200 V at every crossing, which leaves the mismatch its share of the 24 mV window. On the amplifier, pass device and switches as they were before the margins were widened, the same runs missed seven rows: 38.2 dB of rejection at ss_cold_low_rc, undershoots of 150.9 mV at ss_hot_low_supply and 152.8 mV at ff_hot_high_rc, offset-mode errors of 3.2 mV at ff_hot_low_supply and 7.7 mV at ff_hot_high_rc, and the stretch row at 1 MHz twice.

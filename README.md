@@ -115,7 +115,7 @@ To run the tests:
 make test
 ```
 
-`make all` builds the xschem netlists, draws each drawn cell in Magic (`build/layout/CELL`), writes their netlists for LVS and the core's for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml`, `pass.toml`, `ladder.toml`, `pgcomp.toml` and `analog.toml` check each drawn cell alone (DRC, LVS, extraction and its own rows), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted analog macro. `bash .ci/run` does all of this from a clean build, as CI does. A whole run of `.ci/run` from a clean clone with an empty HOME took 1084 s (18 minutes) on 8 cores, where three runs before the pass device, ladder and comparator were drawn took 1003 to 1362 s. In that run signoff reports 857 s for the rows of the whole regulator and 162 s for its three planted faults, and the five configurations of the drawn cells took about 80 s together.
+`make all` builds the xschem netlists, draws each drawn cell in Magic (`build/layout/CELL`), writes their netlists for LVS and the core's for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml`, `pass.toml`, `ladder.toml`, `pgcomp.toml` and `analog.toml` check each drawn cell alone (DRC, LVS, extraction and its own rows), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted analog macro. `bash .ci/run` does all of this from a clean build, as CI does. Two whole runs of `.ci/run` from a clean clone with an empty HOME took 992 and 1084 s (17 and 18 minutes) on 8 cores, where three runs before the pass device, ladder and comparator were drawn took 1003 to 1362 s. In the 1084 s run signoff reports 857 s for the rows of the whole regulator and 162 s for its three planted faults, and the five configurations of the drawn cells took about 80 s together.
 
 These runs are kept outside CI, or repeat a part of it, and their results are in the design notes:
 
