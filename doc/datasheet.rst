@@ -54,7 +54,7 @@ pg                 50 fF
 Normal operation
 ----------------
 
-Ramp ``vin`` from 0 V with ``rst_n`` high. The power-on reset holds the test controller in normal mode until the bias current is established, so ``rst_n`` can be tied to ``vin``. Keep the domain's load light until ``pg`` rises, because ``pg`` is the release from start-up. The start-up testbench ramps ``vin`` in 10 us with a load that follows the supply up to 50 uA, and the rows ``bias_startup`` and ``regulator_startup`` below give the ready times at each corner. Slower ramps were run at tt only, outside sign-off. On a 1 ms ramp (``make supply-ramp``, schematic) the power-on reset ends when ``vin`` reaches 1.13 V, before the core has settled, and the controller still starts in normal mode.
+Ramp ``vin`` from 0 V with ``rst_n`` high. The power-on reset holds the test controller in normal mode until the bias current is established, so ``rst_n`` can be tied to ``vin``. Keep the domain's load light until ``pg`` rises, because ``pg`` is the release from start-up. The start-up testbench ramps ``vin`` in 10 us with a load that follows the supply up to 50 uA, and the rows ``bias_startup`` and ``regulator_startup`` below give the ready times at each corner. Slower ramps were run at tt only, outside sign-off. On a 1 ms ramp (``make supply-ramp``, extracted analog macro) the power-on reset ends when ``vin`` reaches 1.17 V, before the core has settled, and the controller still starts in normal mode.
 
 Once ``pg`` is high, the regulator holds ``vout`` through load steps from 50 uA to 5 mA with 100 ns edges. A rising step pulls ``vout`` down by the undershoot (row ``undershoot``), and a falling step lifts it by the overshoot (row ``overshoot``). After either step ``vout`` is back within 2 mV of its new level in the time of the row ``step_settling``, counted from the start of the step's edge. ``pg`` stays high through every such step at every corner (row ``pg_through_steps``) and is never high with ``vout`` under 1.00 V during start-up (row ``pg_start_gated``).
 

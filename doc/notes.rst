@@ -717,24 +717,24 @@ A controller flip-flop flipped in a quiet stretch of offset mode
 Supply ramp and dip
 -------------------
 
-These runs are from the schematic at tt and are kept outside CI. ``make supply-ramp`` starts the regulator on a supply ramp of 1 ms from 0 V with a 24 kOhm load, because a current sink would pull ``vout`` below ground while the pass device is off. ``make supply-dip`` powers up on the 10 us ramp, then takes ``vin`` from 1.8 V to 1.2 V in 1 us, holds it for 20 us and brings it back in 1 us, at 50 uA and at 5 mA. Times in the dip are from the mid-point of each ``vin`` edge.
+These runs are at tt and are kept outside CI. The table is from the extracted analog macro (``make supply-ramp`` and ``make supply-dip`` in a clean clone), and the paragraph under it from the first run on the schematic. ``make supply-ramp`` starts the regulator on a supply ramp of 1 ms from 0 V with a 24 kOhm load, because a current sink would pull ``vout`` below ground while the pass device is off. ``make supply-dip`` powers up on the 10 us ramp, then takes ``vin`` from 1.8 V to 1.2 V in 1 us, holds it for 20 us and brings it back in 1 us, at 50 uA and at 5 mA. Times in the dip are from the mid-point of each ``vin`` edge.
 
 ===========================================  =================  =================  =================
 Figure                                       Ramp               Dip, 50 uA         Dip, 5 mA
 ===========================================  =================  =================  =================
-``por_n`` rises                              626.8 us,          stays high         stays high
-                                             ``vin`` 1.128 V
-``pg`` rises                                 626.8 us,          stays high         stays high
-                                             ``vout`` 1.126 V
-``vout`` within 24 mV of 1.200 V             680.6 us,          at once            after 0.01 us
-                                             ``vin`` 1.225 V
-``vout`` lowest in the dip                                      1.171 V            1.001 V
-``vout`` highest after the dip                                  1.207 V            1.224 V
+``por_n`` rises                              650.9 us,          stays high         stays high
+                                             ``vin`` 1.172 V
+``pg`` rises                                 650.9 us,          stays high         stays high
+                                             ``vin`` 1.172 V
+``vout`` within 24 mV of 1.200 V             680.1 us,          at once            after 0.01 us
+                                             ``vin`` 1.224 V
+``vout`` lowest in the dip                                      1.169 V            1.005 V
+``vout`` highest after the dip                                  1.207 V            1.225 V
 ``vout`` at the end                          1.198 V            1.198 V            1.197 V
 ``pg`` high with ``vout`` under 1.00 V       never              never              never
 ===========================================  =================  =================  =================
 
-``vout`` stays under 0.37 V until ``vin`` reaches 1.117 V (620.8 us), where the bias starts and ``vout`` jumps to follow ``vin`` through the pass device. ``por_n`` rises 6 us later, with the core tracking ``vin`` in dropout, and ``pg`` rises with it because ``vout`` is already above the rising trip. The controller sees a clean reset. At 5 mA in the dip the pass device drops 0.18 V, ``vout`` sits at 1.017 V above the comparator's falling trip, and ``pg`` stays high.
+On the extracted macro the power-on reset ends 24 us later on the ramp, at 1.172 V of ``vin``, and ``vout`` peaks at 1.2246 V for a moment after the dip at 5 mA, 0.6 mV above the 24 mV window. On the schematic, ``vout`` stays under 0.37 V until ``vin`` reaches 1.117 V (620.8 us), where the bias starts and ``vout`` jumps to follow ``vin`` through the pass device. ``por_n`` rises 6 us later, with the core tracking ``vin`` in dropout, and ``pg`` rises with it because ``vout`` is already above the rising trip. The controller sees a clean reset. At 5 mA in the dip the pass device drops 0.18 V, ``vout`` sits at 1.017 V above the comparator's falling trip, and ``pg`` stays high.
 
 The slow ramp first held ``vout`` below ground
    With the start-up bench's load (a current that ramps with the supply), ``vout`` reached -0.2 V while ``vin`` was 0.36 V, because nothing sources current before the pass device turns on. The ramp bench uses a 24 kOhm resistor instead.
