@@ -773,3 +773,70 @@ ff_cold_low_supply  14.1 / 17.8     70.7 / 84.4   85.0        43.8 / 21.6   0.09
 The overshoot reads 78 to 113 mV and the settling 0.43 to 0.73 us at the crossings. With only the core extracted the same runs gave undershoots of 81.6 to 119.8 mV and phase margins of at least 67.3 degrees, so the drawn pass device, ladder and comparator cost about 4 mV of undershoot and 2 degrees at 50 uA. The stretch row at 1 MHz reads 19.87 dB at ss_hot_low_supply and 19.86 dB at ff_hot_high_rc, just under its 20 dB.
 
 The closest figures to the design targets are 42.3 dB of rejection at 10 kHz at ss_cold_low_rc and 65.2 degrees at ff_hot_low_supply and 50 uA. The nominal output stays within 5 mV of 1.200 V at every crossing, which leaves the mismatch its share of the 24 mV window. On the amplifier, pass device and switches as they were before the margins were widened, the same runs missed seven rows: 38.2 dB of rejection at ss_cold_low_rc, undershoots of 150.9 mV at ss_hot_low_supply and 152.8 mV at ff_hot_high_rc, offset-mode errors of 3.2 mV at ff_hot_low_supply and 7.7 mV at ff_hot_high_rc, and the stretch row at 1 MHz twice.
+
+Trimmed reference
+-----------------
+
+``gruldo_ref`` is a current-mode bandgap in the manner of Banba. A unit pnp and 24 unit pnps (sky130_fd_pr__pnp_05v5_W3p40L3p40, repeated instances) carry equal currents, set by an lvt pair of W=20, L=10 that holds the two branch tops equal. R1 sits in series with the larger branch and R2 runs from each top to ground, all of them res_high_po_0p69 units of L=24. A third, cascoded copy of the branch current flows into R3 and a string of 75 units of L=2.5, whose 64 taps give 1.59 mV a code at ``vint``, 3.2 mV at ``vout``. The low three bits of the code are decoded one-hot onto the tap switches, and three levels of nfet switches pass the chosen tap to ``vint``. Only gates load ``vint``, so no switch carries current. The selector passes ``vint`` to the amplifier and the power-good comparator once ``ref_sel`` and the reference's own ``ready`` are both high, and the ``vref`` pin otherwise. The reference draws 3.76 uA at tt, 1.8 V, 27 C.
+
+On the schematic, nominal devices, ``vint`` reads 0.5994 / 0.6000 / 0.5991 V at the mid code and 27 C at tt / ss_cold / ff_hot, and drifts by 1.41 / 1.39 / 1.44 mV from -20 to 100 C with its zero temperature coefficient near 45 C. Its rejection of ``vin`` at 10 kHz is 61 to 62 dB, and 30 mismatch samples at tt give a 3 sigma spread of 21.8 mV. These figures come from the benches ``ref_*`` of ``signoff/ref.toml``, run with ``signoff sim ... --schematic``.
+
+Figures of the whole regulator on the internal reference, from ``signoff sim signoff/gruldo.toml trim`` with the analog macro extracted and the reference from its schematic, 30 samples at each locked corner (4.2 minutes on 8 cores, 31 minutes of CPU):
+
+=========  ======================  ==========  ============================================
+Corner     Untrimmed ``vout``,     Codes       Trimmed once at 27 C, worst
+           mean and 3 sigma (V)    chosen      \|mean - 1.200 V\| + 3 sigma at -20 / 100 C
+=========  ======================  ==========  ============================================
+tt         1.1646 to 1.2403        25 to 42    8.7 / 6.6 mV
+ss_cold    1.1623 to 1.2444        24 to 43    8.6 / 8.1 mV
+ff_hot     1.1675 to 1.2368        25 to 41    8.2 / 7.5 mV
+=========  ======================  ==========  ============================================
+
+The worst reading of the four (two temperatures, two loads) is 8.7 mV against the 12 mV of the project's row. The untrimmed spread of 37 to 44 mV is wider than the 30 mV of the plan's budget, but every sample chose a code between 24 and 43, far from the ends.
+
+The kit's ss models fail at W=0.42, L=20
+   The ss nfet and pfet at W=0.42 and L=20 report a negative ``pclm``, and ngspice stops with NaN at every node (the error names the pnp). The models have no pfet_01v8_lvt bin beyond L=20 either ("could not find a valid modelname"). Devices of W=0.42 stay at L of 10 or less and are stacked, and longer lvt devices are written as stacks.
+
+The trim switches set the supply rejection
+   Rejection at ``vsel`` was 44 dB at 10 kHz. In a plain six-level tree of transmission gates, 63 switches are on, each with ``vin`` on a gate, and their gate coupling injected about 10 nA/V into the 600 kOhm tap string. Switches of nfet alone (the pfet halves stay off below 0.7 V and add only well coupling) gave 55 dB, and the one-hot first level, which leaves 15 switches on, gives 61 to 62 dB. A cascode gate referred to ground also moved the branch drains with the supply through the body effect, so it is now referred to ``vin``.
+
+The Banba loop rang on start-up
+   With only the mirror gates on its output, the loop had 26 to 38 degrees of phase margin. The path through the unit branch is positive feedback with a pole near the other branch's. A 9 pF lvt MOS capacitor from the mirror gates to ``vin`` gives 60 to 67 degrees, and keeps those gates on ``vin`` for supply rejection.
+
+A strong start-up pull-down overshot the reference
+   It drove ``vint`` to 1.4 V, and the ready delay then charged early and chattered. The start-up pull-down is now weak, a second one acts on the cascode gate of a dead core, and the ready delay charges 1.9 pF with 50 nA, so ``ready`` rises 2 to 6 us after ``vint`` has settled.
+
+Power good rose on the unready reference
+   On a 10 us ramp with ``ref_int`` high and the ``vref`` pin open, ``pg`` was high with ``vout`` under 1.00 V (``startup_ref`` at tt, ``pg_early`` 1). Until ``ready`` rises the selector passes the open pin, which sits near ground, so the comparator sees ``vout`` far above its trips. The controller now gates the comparator's output with ``ref_ready`` whenever ``ref_sel`` is high, drives the ``pg`` pin with the result, and synchronises that gated signal for the key. That alone left a pulse of about 60 ns on ``pg`` at 26.8 us, because the selector and the gate switched on the same ``ready`` edge and the comparator took that long to fall on the new reference. The selector now switches on the reference's internal ready, and the ``ready`` port follows it through a delay that only the rising edge sees (four W=0.42, L=10 nfets in series into 1.9 pF), so the pin is let through about 1 us after the switch. ``startup_ref`` then reads ``pg_early`` 0 and ready times of 28.2 to 30.5 us at the three corners (schematic reference, extracted analog macro).
+
+The gated pin took the clock's output delay
+   The path from the comparator through the gate to the ``pg`` pin has no clock, but the constraint file gave every output 20 ns of output delay, and the flow reported -10.76 ns of setup slack. The pin now has a 10 ns bound from ``pg`` and ``ref_ready`` and no output delay, and the flow's worst slacks are 8.42 ns setup and 0.156 ns hold, with no violation.
+
+The first trim key overlapped the mode key
+   16'h3C96 begins with the mode key's last four bits (0011), so a mode key cut after 12 bits and followed by a trim key matched the mode key early, and the other way round. The trim key is 16'h4CEC, which overlaps A5C3 in neither direction and is at least 6 bits from it and its one-bit shifts. The testbench sends every cut length from 1 to 15 both ways.
+
+The state holder held the wrong node of a set flip-flop
+   The old rule held the gate of the inverter that drives Q. In sky130_fd_sc_hd__dfstp_1, which now holds the code's top bit, that node is the input of an output buffer outside the storage loop, so the hold left the state unset. ``scripts/ctrl_state.py`` now steps back through inverters to a node on a feedback loop, keeps track of the polarity, and fails on any cell where none lies within three inverters.
+
+splitnets broke the code bus into escaped ports
+   ``splitnets -ports`` wrote each bit of ``trim`` as an escaped port of its own, which the testbench could not drive. Plain ``splitnets`` keeps the bus and writes the same SPICE port names. The controller grew from 38 to 94 cells, and the flow's die grew from 60 to 72 um a side, where placement had raised its density target to 0.69.
+
+An operating point of the whole macro costs 6 s
+   Every operating point of the extracted macro needs dynamic gmin stepping, and so does every point of a DC sweep or a temperature step, even from the point before. With the controller held through 1 kOhm on its 36 storage elements, each operating point took about four times as long as without it, and a search with the controller took about 100 s of CPU a sample. The trim search and the trim steps now place the analog macro and the reference without the controller, with the code from bench sources through 1 kOhm, which is the only part the controller plays in an operating point.
+
+A transient operating point read 0.849 V
+   In one sample at ss_cold, with the controller held, the operating point at the mid code failed every stepping method, and ngspice fell back to a transient from rest, which settled with ``vout`` at 0.849 V. The search then chose code 46, and its check failed. The search now refuses any run in which an operating point falls back to a transient. Without the controller all 90 samples converged.
+
+meas found nothing in a short window
+   An ``avg`` measure over a window shorter than the transient's largest step fails with "out of interval". This was met in a first trim-steps bench that counted the code up in one transient, which also took 4 to 5 minutes a corner. The bench is now a DC sweep of the code.
+
+Sixteen simulations filled the memory
+   Each run of the whole macro takes about 1.3 GB. Four ``signoff sim`` commands side by side started 18 runs, and the kernel killed three of them. One ``signoff`` command runs about one simulation a core, so CI needs about 10 GB on 8 cores. Run one command at a time.
+
+The reference is drawn in part
+   ``layout/gruldo_ref.tcl`` places the 7 by 7 pnp array (the unit at the centre, the 24 around it, a ring of 24 dummies), two rows of 147 L=24 resistor units with R1, R2A, R2B and R3 spread evenly and mirrored about each row's centre with end dummies, the trim string with its 64 tap switches, and the branch current sources in two columns ``D A B O O B A D`` and ``D O A B S B A O``. The cell is DRC clean in KLayout and in Magic's full rules. The amplifier, cascodes, decoder, tap tree, start-up, ready and selector devices, the n-well ties and the ports are not drawn yet, so LVS, extraction and the reference's own row stay open in ``signoff/pending``. The dummies are in the schematic too (``QD``, ``RD``, ``RDT``, ``MPD``), each with every terminal on one rail.
+
+   Two layout faults were met and mended. A metal 2 or metal 3 strap that ends flush with a via2 fails Magic's full rules (met3.4 and via2.4a), so the script's vias paint their own pads and straps run 0.3 um past each via's centre. A lone via2 pad of 0.34 by 0.34 um fails the 0.24 um2 minimum area of metal 3 in both decks, so a stub needs a strap of at least 0.8 um. The kit's MOSFET procedure draws its guard ring on local interconnect only, so a pfet's n-well reaches ``vin`` only through a contact and a metal 1 tie drawn by the script.
+
+Not run yet
+   The crossings of ``make crossings`` were not rerun with the reference in the macro, and no crossing bench runs on the internal reference. The full search by key and the plot of ``vout`` against temperature before and after trim are not built yet, and both stand in ``signoff/pending``.

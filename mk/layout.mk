@@ -4,7 +4,9 @@ LAYOUT_DIR := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := gruldo_bias gruldo_ea gruldo_switches
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
-ANALOG_LEAVES := $(filter-out gruldo_analog,$(DRAWN))
+# The reference is drawn alone until the analog macro places it
+ALONE := gruldo_ref
+ANALOG_LEAVES := $(filter-out gruldo_analog $(ALONE),$(DRAWN))
 
 .PHONY: layout core-plot analog-plot
 all: layout
@@ -20,7 +22,7 @@ $(LAYOUT_DIR)/$(1)/$(1).gds: layout/$(1).tcl $(2)
 	@grep -q '^$(1): done' $$(@D)/magic.log || { grep -i error $$(@D)/magic.log; echo "magic stopped early, see $$(@D)/magic.log"; exit 1; }
 	@! grep 'problems occurred' $$(@D)/magic.log
 endef
-$(foreach cell,$(ANALOG_LEAVES),$(eval $(call draw_cell,$(cell))))
+$(foreach cell,$(ANALOG_LEAVES) $(ALONE),$(eval $(call draw_cell,$(cell))))
 
 # The assembly places the drawn leaves
 $(eval $(call draw_cell,gruldo_analog,$(foreach cell,$(ANALOG_LEAVES),$(LAYOUT_DIR)/$(cell)/$(cell).gds)))

@@ -22,15 +22,18 @@ Gruldo is a capacitor-less low-dropout regulator hard macro for the always-on do
 
 The bias, error amplifier and test switches form the drawn core, and the pass device, the feedback ladder and the power-good comparator are drawn cells of their own. `gruldo_analog` places and joins the four. The test controller is synthesised to sky130_fd_sc_hd cells and simulated from their SPICE, and it is not drawn into the macro yet.
 
+An on-chip 0.600 V reference, `gruldo_ref`, can stand in for the `vref` pin. It is a current-mode bandgap on the kit's vertical pnp with a 6-bit trim of 3.2 mV a code at `vout`. The strap pin `ref_int` chooses it at reset, and a trim command on the serial interface loads its code. The macro places it beside `gruldo_analog` and simulates it from its schematic, because it is drawn only in part so far.
+
 | Port | Direction | Description |
 |---|---|---|
 | vin | supply | 1.62 to 1.98 V |
 | vss | ground | |
 | vout | output | 1.200 V, 50 uA to 5 mA, 100 pF on-chip load |
-| vref | input | 0.600 V reference, drives a gate only |
-| pg | output | power good, rising at 1.126 to 1.130 V and falling at 1.010 to 1.014 V of `vout` (inside 1.14 and 1.00 V), low while `por_n` is low |
+| vref | input | 0.600 V reference, drives a gate only, may be left open with `ref_int` high |
+| pg | output | power good, rising at 1.126 to 1.130 V and falling at 1.010 to 1.014 V of `vout` (inside 1.14 and 1.00 V), low while `por_n` is low, and held low on the internal reference until it is ready |
 | atest | analog | test pin, `vout` in offset mode (where the macro also sinks about 0.2 mA from `vout`), loop input in loop-gain mode |
-| tck, tdi, rst_n | input | test clock, serial key (A5C3, MSB first), controller reset (active low, may be left high) |
+| tck, tdi, rst_n | input | test clock, serial key (A5C3 for the modes, 4CEC and six code bits for the trim, MSB first), controller reset (active low, may be left high) |
+| ref_int | input | strap, tied to `vin` for the internal reference or to `vss` for the `vref` pin, sampled while the controller is in reset |
 
 ## Departures from the specification
 
