@@ -8,6 +8,7 @@ Gruldo loop gain in normal mode, probe at the tap
 .include $ROOT/build/xschem/gruldo_pass.spice
 .include $ROOT/build/xschem/gruldo_ladder.spice
 .include $ROOT/build/xschem/gruldo_pgcomp.spice
+.include $ROOT/build/xschem/gruldo_ref.spice
 .include $ROOT/build/ctrl/gruldo_ctrl.spice
 .param vdd=1.8
 

@@ -5,6 +5,13 @@ Vref_source vref_source 0 0.6
 Rref vref_source vref 10k
 Cref vref 0 1p
 
+* Reference strap through 50 Ohm, tied to vss unless a run sets ref_int, and the code that
+* the controller's state files hold
+.param ref_int=0 trim=32
+Estrap strap 0 vin 0 {ref_int}
+Rstrap strap ref_int 50
+Vtrim_code trim_code 0 {trim}
+
 * Tester inputs through 50 Ohm, reset left high
 Rtck tck_source tck 50
 Rtdi tdi_source tdi 50

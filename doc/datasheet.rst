@@ -16,12 +16,13 @@ Port       Direction  Voltage         Description
 vin        supply     1.62 to 1.98 V
 vss        ground     0 V
 vout       output     0 to ``vin``    1.200 V in regulation, 50 uA to 5 mA, 100 pF on-chip load
-vref       input      0 to ``vin``    0.600 V reference, drives a gate only
-pg         output     0 or ``vin``    power good, low while the power-on reset is asserted
+vref       input      0 to ``vin``    0.600 V reference, drives a gate only, may be left open with ``ref_int`` high
+pg         output     0 or ``vin``    power good, low while the power-on reset is asserted or the reference is not ready
 atest      analog     0 to ``vin``    test pin, high impedance in normal operation
 tck        input      0 or ``vin``    test clock
 tdi        input      0 or ``vin``    serial key, sampled on the rising edge of ``tck``
 rst_n      input      0 or ``vin``    controller reset, active low and asynchronous, may be tied to ``vin``
+ref_int    input      0 or ``vin``    reference strap, tie to ``vin`` for the internal reference, to ``vss`` for ``vref``
 =========  =========  ==============  ==========================================================================
 
 Every device of the macro is a 1.8 V device of the kit, so no port may go below ``vss`` or above ``vin``, and ``vin`` may not exceed 1.98 V.
@@ -68,6 +69,15 @@ Falling     1.010 to 1.014 V          1.003 to 1.019 V
 ==========  ========================  ===============================
 
 The trips come from the extracted comparator alone, biased by the core's bias and fed through a copy of the ladder from ``vout`` swept at 1 mV/us (``signoff run signoff/pgcomp.toml``, rows ``pgcomp_*``). The falling trip stays under the 1.026 V that a legal load step reaches in every sample, and the rising trip stays between 1.00 V and 1.176 V.
+
+Internal reference and trim
+---------------------------
+
+Tie ``ref_int`` to ``vin`` to run the macro from its own 0.600 V reference, and leave ``vref`` open. The controller samples the strap while it is in reset, so a power-on reset or ``rst_n`` takes a new strap level, and a change at any other time has no effect. With the strap high, the amplifier and the power-good comparator take the internal reference once its ready signal rises, and ``pg`` stays low until then. With the strap low, both take the ``vref`` pin, and the macro behaves as described in the rest of this datasheet.
+
+The reference's level is set by a 6-bit code, 3.2 mV a code at ``vout`` (3.1 to 3.3 mV over every code and the three corners). Reset loads the mid code, 32. To load a code, shift the 16-bit trim key 4CEC (hexadecimal) into ``tdi`` followed by the six code bits, all most significant bit first, one bit on each rising edge of ``tck``. The code takes effect at once after its sixth bit, and no intermediate code reaches the reference. The command changes no test mode. It is refused in any test mode, so you trim on a regulating output. With the strap high it is accepted whatever ``pg`` is, because ``pg`` depends on the code. With the strap low it needs ``pg`` high, as the mode key does. Neither key can match while the code bits come in.
+
+To trim, set the load to 50 uA at 27 C, measure ``vout`` at two codes, load the code where the line through them crosses 1.200 V, and check ``vout`` at that code. Across 30 mismatch samples at each of the three corners, the untrimmed output lies within 1.162 to 1.244 V (mean and 3 sigma), the chosen codes lie between 24 and 43, and after one trim at 27 C the output stays within 8.7 mV of 1.200 V at -20 C and 100 C at 50 uA and 5 mA (mean and 3 sigma, extracted analog macro and reference schematic, run ``signoff run signoff/gruldo.toml``, rows ``trimmed_*``). Loading a code by key moves ``vout`` by one step with a glitch well inside 10 mV (row ``trim_key_glitch``, tt).
 
 Test modes
 ----------

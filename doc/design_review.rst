@@ -203,22 +203,22 @@ Once the specification was met, the drawn core's layout and extraction were read
      - The trimmed reference's untrimmed spread is about 30 mV at ``vref`` (3 sigma) with a 1:8 pnp ratio, past a range of 24 mV.
      - serious
      - A 1:24 ratio, an amplifier pair of at least 200 um2 a device, 6 bits of 1.5 mV, and a search that fails on an end code.
-     - Not built yet. The trimmed reference is later work, and its rows come with it.
+     - The trim search's rows in ``signoff run signoff/gruldo.toml`` at the three locked corners, 30 samples each: untrimmed ``vout`` within 1.162 to 1.244 V (3 sigma), codes 24 to 43 chosen, no end code (row trim_code_in_range). The untrimmed spread is wider than the 30 mV of the budget and still far inside the range.
    * - 33
      - With the ``vref`` pin left open the macro cannot start, and the trim command that would select the internal reference needs ``pg``.
      - serious
      - A strap pin ``ref_int`` chooses the reference at reset, the comparator uses the chosen one, and the command is taken whatever ``pg`` is while the strap is high.
-     - Not built yet, as 32.
+     - Row startup_ref with the ``vref`` pin open and ``ref_int`` high, and row startup_ref_pg_gated, which found that ``pg`` rose on the unready reference. The controller now gates ``pg`` with the reference's ready signal. The controller's testbench covers the strap, the command with ``pg`` low, and the gating.
    * - 34
      - A trim search by key costs about 80 s a trial, 79 to 127 minutes for 30 samples at three corners.
      - serious
      - In CI the code comes from a bench source, two points and a check at three corners. The search by key runs once at tt and as a make target.
-     - Not built yet, as 32.
+     - The bench trim in CI sets the code from a bench source, reads codes 32 and 48 and checks the chosen one, 4.2 minutes for 90 samples on 8 cores. The bench trim_key loads a code by key at tt. The full search by key is not built yet and stands in ``signoff/pending``.
    * - 35
      - After one trim at 27 C the reference drifts by 7 to 11 mV at ``vout`` over temperature, against an aim of 8 mV.
      - serious
      - The zero temperature coefficient near 45 C, cascoded or replica-biased mirrors, and an aim of 12 mV.
-     - Not built yet, as 32.
+     - Rows trimmed_cold_50u, trimmed_cold_5m, trimmed_hot_50u and trimmed_hot_5m, 30 samples at the three locked corners: 8.7 mV at worst against the 12 mV aim. The zero temperature coefficient sits near 45 C, and the reference drifts 1.4 mV at ``vint`` from -20 to 100 C (schematic).
    * - 36
      - The ladder's 0.69 by 5.75 um units give 7.5 mV at ``vout`` (3 sigma) for the 20:20 ratio, against 2 mV in the budget.
      - minor
@@ -228,12 +228,12 @@ Once the specification was met, the drawn core's layout and extraction were read
      - The pnp's ``mult`` enters only its mismatch terms, so a ratio written with ``mult`` gives no PTAT voltage.
      - minor
      - Repeated instances, drawn and netlisted one by one.
-     - Not built yet, as 32.
+     - ``xschem/gruldo_ref.sch`` writes the 24 pnps as one vectored instance, netlisted one by one, and the trim steps of 3.1 to 3.3 mV a code (rows trim_step_min and trim_step_max) carry the PTAT voltage that a ``mult`` ratio would lose.
    * - 38
      - The reference's 3.2 MOhm of res_high_po, about 13,000 um2, stood in no area table.
      - minor
      - Area lines for the reference in the plan.
-     - Not built yet, as 32.
+     - The reference's drawn area, once it is drawn whole. It is drawn in part, 234 by 84 um with the pnp and resistor arrays placed, and its LVS stands in ``signoff/pending``.
    * - 39
      - Smaller points in the drawn core: the tail units 80 um from the pair, ``pordly`` beside ``s2``, the ``gate`` and ``vref`` labels inside the cell, the offset-mode sink's 0.2 mA through one via1 cut, the bias mirror units off the tail's centre.
      - minor

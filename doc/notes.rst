@@ -779,9 +779,9 @@ Trimmed reference
 
 ``gruldo_ref`` is a current-mode bandgap in the manner of Banba. A unit pnp and 24 unit pnps (sky130_fd_pr__pnp_05v5_W3p40L3p40, repeated instances) carry equal currents, set by an lvt pair of W=20, L=10 that holds the two branch tops equal. R1 sits in series with the larger branch and R2 runs from each top to ground, all of them res_high_po_0p69 units of L=24. A third, cascoded copy of the branch current flows into R3 and a string of 75 units of L=2.5, whose 64 taps give 1.59 mV a code at ``vint``, 3.2 mV at ``vout``. The low three bits of the code are decoded one-hot onto the tap switches, and three levels of nfet switches pass the chosen tap to ``vint``. Only gates load ``vint``, so no switch carries current. The selector passes ``vint`` to the amplifier and the power-good comparator once ``ref_sel`` and the reference's own ``ready`` are both high, and the ``vref`` pin otherwise. The reference draws 3.76 uA at tt, 1.8 V, 27 C.
 
-On the schematic, nominal devices, ``vint`` reads 0.5994 / 0.6000 / 0.5991 V at the mid code and 27 C at tt / ss_cold / ff_hot, and drifts by 1.41 / 1.39 / 1.44 mV from -20 to 100 C with its zero temperature coefficient near 45 C. Its rejection of ``vin`` at 10 kHz is 61 to 62 dB, and 30 mismatch samples at tt give a 3 sigma spread of 21.8 mV. These figures come from the benches ``ref_*`` of commit 2c25cdc, run with ``signoff sim signoff/ref.toml BENCH --schematic``. Only ``ref_output`` is kept in ``signoff/ref.toml``.
+On the schematic, nominal devices, ``vint`` reads 0.5994 / 0.6000 / 0.5991 V at the mid code and 27 C at tt / ss_cold / ff_hot, and drifts by 1.41 / 1.39 / 1.44 mV from -20 to 100 C with its zero temperature coefficient near 45 C. Its rejection of ``vin`` at 10 kHz is 61 to 62 dB, and 30 mismatch samples at tt give a 3 sigma spread of 21.8 mV. These figures come from the benches ``ref_*`` of ``signoff/ref.toml``, run with ``signoff sim ... --schematic``.
 
-Figures of the whole regulator on the internal reference, from ``signoff sim signoff/gruldo.toml trim`` on commit 2c25cdc with the analog macro extracted and the reference from its schematic, 30 samples at each locked corner (4.2 minutes on 8 cores, 31 minutes of CPU):
+Figures of the whole regulator on the internal reference, from ``signoff sim signoff/gruldo.toml trim`` with the analog macro extracted and the reference from its schematic, 30 samples at each locked corner (4.2 minutes on 8 cores, 31 minutes of CPU):
 
 =========  ======================  ==========  ============================================
 Corner     Untrimmed ``vout``,     Codes       Trimmed once at 27 C, worst
@@ -832,9 +832,6 @@ meas found nothing in a short window
 
 Sixteen simulations filled the memory
    Each run of the whole macro takes about 1.3 GB. Four ``signoff sim`` commands side by side started 18 runs, and the kernel killed three of them. One ``signoff`` command runs about one simulation a core, so CI needs about 10 GB on 8 cores. Run one command at a time.
-
-The macro ran too slowly with the reference in it
-   With the reference beside the analog macro and the controller grown to 94 cells for the trim command, a clean-clone run of ``.ci/run`` (commit 2c25cdc) spent 680 to 741 s on each corner of the step bench and 963 s on one offset sample, 3 to 10 times as long as before, and was stopped after 40 minutes in ``signoff/gruldo.toml``. The reference, the strap pin, the trim command and their benches are therefore held out of the macro, and ``signoff/pending`` says so. The runs in this section were made on that commit, where the benches ``trim``, ``trim_steps``, ``trim_key``, ``startup_ref`` and ``ref_*`` and the controller's trim command live. Before they return, find out whether the reference's devices or the larger controller set the cost, and bring the transient benches back to their old time.
 
 The reference is drawn in part
    ``layout/gruldo_ref.tcl`` places the 7 by 7 pnp array (the unit at the centre, the 24 around it, a ring of 24 dummies), two rows of 147 L=24 resistor units with R1, R2A, R2B and R3 spread evenly and mirrored about each row's centre with end dummies, the trim string with its 64 tap switches, and the branch current sources in two columns ``D A B O O B A D`` and ``D O A B S B A O``. The cell is DRC clean in KLayout and in Magic's full rules. The amplifier, cascodes, decoder, tap tree, start-up, ready and selector devices, the n-well ties and the ports are not drawn yet, so LVS, extraction and the reference's own row stay open in ``signoff/pending``. The dummies are in the schematic too (``QD``, ``RD``, ``RDT``, ``MPD``), each with every terminal on one rail.

@@ -19,7 +19,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
 # The core is kept wider than the stock grid's 27 um strap pitch on met4 and
-# met5, which leaves the 79 cells at about 36% utilisation.
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.28 54.4
+# met5, which leaves the 99 cells at about 38% utilisation.
+export DIE_AREA = 0 0 72 72
+export CORE_AREA = 5.52 5.44 66.24 65.28
 export PLACE_DENSITY = 0.5

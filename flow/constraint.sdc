@@ -21,12 +21,18 @@ set_load 0.02 [all_outputs]
 set_input_delay -clock tck -clock_fall -max 5 [get_ports {tdi rst_n}]
 set_input_delay -clock tck -clock_fall -min 0 [get_ports {tdi rst_n}]
 
-# Enables into the analog switches
-set_output_delay -clock tck -max 20 [all_outputs]
-set_output_delay -clock tck -min 0 [all_outputs]
+# Enables, strap and code into the analog blocks
+set clocked_outputs [get_ports {offset_en loop_en leak_en ref_sel trim*}]
+set_output_delay -clock tck -max 20 $clocked_outputs
+set_output_delay -clock tck -min 0 $clocked_outputs
 
 # Asynchronous inputs
-# pg enters through the two-flop synchroniser and por_n comes from the bias,
-# so both are bounded in delay and left out of hold.
-set_max_delay -ignore_clock_latency 10 -from [get_ports {pg por_n}]
-set_false_path -hold -from [get_ports {pg por_n}]
+# pg enters through the two-flop synchroniser and leaves gated by ref_ready,
+# por_n comes from the bias and the ref_int strap passes the reset latch, so
+# all four are bounded in delay and left out of hold. The latch opens on the combined reset, not on a clock,
+# so its enable pin is reported as unclocked.
+set_max_delay -ignore_clock_latency 10 -from [get_ports {pg por_n ref_int ref_ready}]
+set_false_path -hold -from [get_ports {pg por_n ref_int ref_ready}]
+
+# Gated power good passes straight from the comparator to the pin, with no clock
+set_max_delay 10 -from [get_ports {pg ref_ready}] -to [get_ports pg_out]

@@ -2,6 +2,7 @@
 # Controller state for operating-point benches
 
 import argparse
+import re
 import sys
 
 from netlist_to_spice import NetlistError, parse_cells, read_text
@@ -12,35 +13,106 @@ MODES = {
     "loop": {"loop_en": 1},
     "leakage": {"leak_en": 1},
 }
+TRIM_BITS = 6
+TRIM_OUTPUT = re.compile(r"^trim_(\d+)$")
+REFERENCE_OUTPUT = "ref_sel"
+CLOCK_PINS = {"CLK", "CLK_N", "GATE", "GATE_N"}
+RAILS = {"VPWR", "VGND"}
+INVERTER_STAGES = 3
 
 
 def log(message):
     print(f"ctrl_state: {message}", flush=True)
 
 
-def storage_node(cell, body):
-    """The net whose inverter drives Q, for a flip-flop cell."""
-    gates = set()
+def transistors(cell, body):
+    """(drain, gate, source, model) of every MOSFET of a flat cell."""
+    devices = []
     for line in body[1:]:
         words = line.split()
-        if len(words) < 6 or not words[0].upper().startswith("X"):
+        if not words or words[0].startswith("*") or words[0].lower() == ".ends":
             continue
-        drain, gate, source = words[1], words[2], words[3]
-        if "Q" in (drain, source) and {drain, source} & {"VPWR", "VGND"}:
-            gates.add(gate)
-    if len(gates) != 1:
-        raise NetlistError(f"cell {cell}: Q is not driven by one inverter")
+        if not words[0].upper().startswith("X") or len(words) < 6 or "fet" not in words[5]:
+            raise NetlistError(f"cell {cell}: not a MOSFET: {line.strip()}")
+        devices.append((words[1], words[2], words[3], words[5]))
+    return devices
+
+
+def driving_gate(cell, devices, net):
+    """The input of the static inverter that alone drives `net`."""
+    touching = [device for device in devices if net in (device[0], device[2])]
+    gates = {gate for _, gate, _, _ in touching}
+    ends = {}
+    for drain, _, source, model in touching:
+        other = source if drain == net else drain
+        ends.setdefault(other, set()).add("pfet" if "pfet" in model else "nfet")
+    if len(gates) != 1 or ends != {"VPWR": {"pfet"}, "VGND": {"nfet"}}:
+        raise NetlistError(f"cell {cell}: {net} is not driven by one inverter")
     return gates.pop()
 
 
-def holds(text, top, prefix, mode, supply):
-    """Resistor lines that hold every flip-flop of `top` in `mode`."""
-    cells = parse_cells(text)
-    if top not in cells:
-        raise NetlistError(f"subcircuit {top} not found")
-    wanted = MODES[mode]
-    lines = []
+def in_loop(devices, net):
+    """Whether `net` lies on a feedback loop between channel-connected groups."""
+    # Group nets joined by channels
+    group = {}
+
+    def find(name):
+        while group.setdefault(name, name) != name:
+            name = group[name]
+        return name
+
+    for drain, _, source, _ in devices:
+        if drain not in RAILS and source not in RAILS:
+            group[find(drain)] = find(source)
+
+    # Join each gate's group to the groups it switches
+    fanout = {}
+    for drain, gate, source, _ in devices:
+        if gate in RAILS:
+            continue
+        for end in (drain, source):
+            if end not in RAILS:
+                fanout.setdefault(find(gate), set()).add(find(end))
+
+    # Search for a way back to the start
+    start = find(net)
     seen = set()
+    pending = list(fanout.get(start, ()))
+    while pending:
+        current = pending.pop()
+        if current == start:
+            return True
+        if current not in seen:
+            seen.add(current)
+            pending.extend(fanout.get(current, ()))
+    return False
+
+
+def storage_node(cell, body):
+    """The loop node behind Q's inverters, and whether it is the inverse of Q."""
+    devices = transistors(cell, body)
+    net = "Q"
+    for stage in range(1, INVERTER_STAGES + 1):
+        net = driving_gate(cell, devices, net)
+        if in_loop(devices, net):
+            return net, stage % 2 == 1
+    raise NetlistError(f"cell {cell}: no storage loop within {INVERTER_STAGES} inverters of Q")
+
+
+def trim_bit(bit):
+    """Expression for one bit of the code that the deck sets as the voltage of node trim_code."""
+    code = "(v(trim_code)+0.5)"
+    return f"(floor({code}/{2 ** bit}) - 2*floor({code}/{2 ** (bit + 1)}))"
+
+
+def gain(level, inverted):
+    """Share of the supply on a storage node that holds `level`."""
+    return f"(1 - {level})" if inverted else f"({level})"
+
+
+def storage_elements(cells, top):
+    """(instance, Q net, storage node, inverted) of every flip-flop and latch of `top`."""
+    elements = []
     for line in cells[top][1][1:]:
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
@@ -49,27 +121,59 @@ def holds(text, top, prefix, mode, supply):
         if cell not in cells:
             raise NetlistError(f"instance {instance}: cell {cell} not in the file")
         pins = cells[cell][0]
-        if "CLK" not in pins or "Q" not in pins:
+        if not CLOCK_PINS & set(pins):
             continue
+        if "Q" not in pins:
+            raise NetlistError(f"instance {instance}: storage cell {cell} has no Q pin")
         if len(nets) != len(pins):
             raise NetlistError(f"instance {instance}: {len(nets)} nets for {len(pins)} pins")
-        output = nets[pins.index("Q")]
-        level = wanted.get(output, 0)
-        node = storage_node(cell, cells[cell][1])
-        # The storage node is the inverse of Q
-        rail = "0" if level else supply
-        lines.append(f"Rhold_{instance.lower()} {prefix}.{instance.lower()}.{node.lower()} {rail} 1k")
-        seen.add(output)
-    missing = set(wanted) - seen
-    if missing:
-        raise NetlistError(f"no flip-flop drives {', '.join(sorted(missing))}")
-    if not lines:
+        node, inverted = storage_node(cell, cells[cell][1])
+        elements.append((instance, nets[pins.index("Q")], node, inverted))
+    return elements
+
+
+def holds(text, top, prefix, mode, supply):
+    """Lines that hold every flip-flop and latch of `top` in `mode`."""
+    cells = parse_cells(text)
+    if top not in cells:
+        raise NetlistError(f"subcircuit {top} not found")
+    wanted = MODES[mode]
+    sources = []
+    resistors = []
+    seen = []
+    for instance, output, node, inverted in storage_elements(cells, top):
+        path = f"{prefix}.{instance.lower()}.{node.lower()}"
+        trim = TRIM_OUTPUT.match(output)
+        if trim and int(trim.group(1)) < TRIM_BITS:
+            # Follow the supply with the bit of the code on node trim_code, which a deck can sweep or
+            # alter without a reset
+            bit = int(trim.group(1))
+            target = f"trim_hold{bit}"
+            sources.append(f"Btrim_hold{bit} {target} 0 v=v({supply})*{gain(trim_bit(bit), inverted)}")
+        elif output == REFERENCE_OUTPUT:
+            target = "ref_sel_hold"
+            sources.append(f"Eref_sel_hold {target} 0 {supply} 0 {{{gain('ref_int', inverted)}}}")
+        else:
+            high = bool(wanted.get(output, 0)) != inverted
+            target = supply if high else "0"
+        resistors.append(f"Rhold_{instance.lower()} {path} {target} 1k")
+        seen.append(output)
+
+    # Refuse a netlist without every expected storage element
+    if not resistors:
         raise NetlistError(f"subcircuit {top} has no flip-flop")
-    return lines
+    expected = [*wanted, *(f"trim_{bit}" for bit in range(TRIM_BITS)), REFERENCE_OUTPUT]
+    missing = [output for output in expected if output not in seen]
+    if missing:
+        raise NetlistError(f"no flip-flop or latch drives {', '.join(missing)}")
+    repeated = sorted({output for output in expected if seen.count(output) > 1})
+    if repeated:
+        raise NetlistError(f"more than one storage element drives {', '.join(repeated)}")
+    return sources + resistors
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write resistors that hold the controller in a mode.")
+    parser = argparse.ArgumentParser(description="Write the holds that set the controller's state.")
     parser.add_argument("--spice", required=True, help="transistor netlist of the controller")
     parser.add_argument("--top", default="gruldo_ctrl")
     parser.add_argument("--prefix", required=True, help="instance path of the controller, such as xdut.xctrl")
@@ -85,10 +189,13 @@ def main(argv=None):
         return 1
     with open(args.output, "w") as handle:
         handle.write(f"* Controller held in {args.mode} mode, written by scripts/ctrl_state.py\n")
-        handle.write("* 1 kOhm to a rail makes the matching latch state the only operating point.\n")
+        handle.write("* 1 kOhm onto each storage node makes the held state the only operating point.\n")
         handle.write("* Nodesets are dropped once ngspice falls back to gmin stepping, so they cannot serve.\n")
+        handle.write("* The trim code follows the voltage of node trim_code (0 to 63) and the reference strap\n")
+        handle.write("* the parameter ref_int (0 or 1). Drive trim_code and define ref_int in the deck, and tie\n")
+        handle.write("* the ref_int pin to match.\n")
         handle.write("\n".join(lines) + "\n")
-    log(f"wrote {len(lines)} flip-flop states to {args.output}")
+    log(f"wrote {sum(line.startswith('R') for line in lines)} storage states to {args.output}")
     return 0
 
 

@@ -72,3 +72,14 @@ def test_bad_input_fails(tmp_path, json_name, cells_name, top, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert text == ""
+
+
+# Name bus bits by index, LSB first, and place a latch cell
+def test_bus_ports_and_latch(tmp_path):
+    result, text = run(tmp_path, "ctrl_bus_latch.json", "ctrl_cells.spice", "strap_trim")
+    assert result.returncode == 0
+    assert ".subckt strap_trim tck rst_n ref_int ref_sel trim_0 trim_1 vin vss" in text.splitlines()
+    assert instance(text, "tiny_dlxtn")[1:-1] == ["ref_int", "rst_n", "vss", "vss", "vin", "vin", "ref_sel"]
+    flops = [line.split() for line in text.splitlines() if line.endswith(" tiny_dfrtp")]
+    assert [words[2] for words in flops] == ["ref_sel", "trim_0"]
+    assert [words[-2] for words in flops] == ["trim_0", "trim_1"]

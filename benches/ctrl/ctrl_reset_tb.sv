@@ -8,28 +8,40 @@ module ctrl_reset_tb;
   logic tdi = 1'b0;
   logic rst_n = 1'b1;
   logic pg = 1'b0;
+  logic ref_ready = 1'b0;
   logic por_n = 1'bx;
-  wire  offset_en;
-  wire  loop_en;
-  wire  leak_en;
+  wire  [1:0] offset_en;
+  wire  [1:0] loop_en;
+  wire  [1:0] leak_en;
+  wire  [1:0] ref_sel;
+  wire  [1:0] pg_out;
+  wire  [5:0] trim [2];
 
   int unknown = 0;
 
-  gruldo_ctrl dut (
-    .tck(tck),
-    .tdi(tdi),
-    .rst_n(rst_n),
-    .por_n(por_n),
-    .pg(pg),
-    .offset_en(offset_en),
-    .loop_en(loop_en),
-    .leak_en(leak_en)
-  );
+  // Build one controller with the strap low and one with it high
+  for (genvar strap = 0; strap < 2; strap++) begin : controller
+    gruldo_ctrl dut (
+      .tck(tck),
+      .tdi(tdi),
+      .rst_n(rst_n),
+      .por_n(por_n),
+      .pg(pg),
+      .ref_int(strap[0]),
+      .ref_ready(ref_ready),
+      .pg_out(pg_out[strap]),
+      .offset_en(offset_en[strap]),
+      .loop_en(loop_en[strap]),
+      .leak_en(leak_en[strap]),
+      .ref_sel(ref_sel[strap]),
+      .trim(trim[strap])
+    );
+  end
 
-  task automatic count_unknown(input logic value, input string name);
+  task automatic count_unknown(input logic [5:0] value, input string name);
     if ($isunknown(value)) begin
       unknown++;
-      $display("%s is %b", name, value);
+      $display("%s is %0b", name, value);
     end
   endtask
 
@@ -43,9 +55,14 @@ module ctrl_reset_tb;
     $display("por_n high at %t", $time);
     #1000;
     $display("outputs at %t", $time);
-    count_unknown(offset_en, "offset_en");
-    count_unknown(loop_en, "loop_en");
-    count_unknown(leak_en, "leak_en");
+    for (int strap = 0; strap < 2; strap++) begin
+      count_unknown(offset_en[strap], $sformatf("offset_en, ref_int %0d", strap));
+      count_unknown(loop_en[strap], $sformatf("loop_en, ref_int %0d", strap));
+      count_unknown(leak_en[strap], $sformatf("leak_en, ref_int %0d", strap));
+      count_unknown(ref_sel[strap], $sformatf("ref_sel, ref_int %0d", strap));
+      count_unknown(pg_out[strap], $sformatf("pg_out, ref_int %0d", strap));
+      count_unknown(trim[strap], $sformatf("trim, ref_int %0d", strap));
+    end
     $display("unknown = %0d", unknown);
     $finish;
   end

@@ -22,15 +22,18 @@ Gruldo is a capacitor-less low-dropout regulator hard macro for the always-on do
 
 The bias, error amplifier and test switches form the drawn core, and the pass device, the feedback ladder and the power-good comparator are drawn cells of their own. `gruldo_analog` places and joins the four. The test controller is synthesised to sky130_fd_sc_hd cells and simulated from their SPICE, and it is not drawn into the macro yet.
 
+An on-chip 0.600 V reference, `gruldo_ref`, can stand in for the `vref` pin. It is a current-mode bandgap on the kit's vertical pnp with a 6-bit trim of 3.2 mV a code at `vout`. The strap pin `ref_int` chooses it at reset, and a trim command on the serial interface loads its code. The macro places it beside `gruldo_analog` and simulates it from its schematic, because it is drawn only in part so far.
+
 | Port | Direction | Description |
 |---|---|---|
 | vin | supply | 1.62 to 1.98 V |
 | vss | ground | |
 | vout | output | 1.200 V, 50 uA to 5 mA, 100 pF on-chip load |
-| vref | input | 0.600 V reference, drives a gate only |
-| pg | output | power good, rising at 1.126 to 1.130 V and falling at 1.010 to 1.014 V of `vout` (inside 1.14 and 1.00 V), low while `por_n` is low |
+| vref | input | 0.600 V reference, drives a gate only, may be left open with `ref_int` high |
+| pg | output | power good, rising at 1.126 to 1.130 V and falling at 1.010 to 1.014 V of `vout` (inside 1.14 and 1.00 V), low while `por_n` is low, and held low on the internal reference until it is ready |
 | atest | analog | test pin, `vout` in offset mode (where the macro also sinks about 0.2 mA from `vout`), loop input in loop-gain mode |
-| tck, tdi, rst_n | input | test clock, serial key (A5C3, MSB first), controller reset (active low, may be left high) |
+| tck, tdi, rst_n | input | test clock, serial key (A5C3 for the modes, 4CEC and six code bits for the trim, MSB first), controller reset (active low, may be left high) |
+| ref_int | input | strap, tied to `vin` for the internal reference or to `vss` for the `vref` pin, sampled while the controller is in reset |
 
 ## Departures from the specification
 
@@ -84,8 +87,6 @@ Each drawn cell passes its own run with no DRC error in the kit's KLayout deck o
 | `gruldo_ladder` | `signoff run signoff/ladder.toml` | 1,492 | set point 1.1962 to 1.2043 V, mean and 3 sigma of 30 samples (1.195 to 1.205) |
 | `gruldo_pgcomp` | `signoff run signoff/pgcomp.toml` | 1,564 | falling trip 1.010 to 1.014 V (at most 1.026), rising 1.126 to 1.130 V (1.00 to 1.176), also with 30 samples |
 | `gruldo_analog` | `signoff run signoff/analog.toml` | 52,674 | bias ready 11.7 / 15.9 / 11.1 us and regulator ready 16.4 / 22.4 / 14.9 us on a 10 us ramp |
-
-An on-chip 0.600 V reference with a 6-bit trim, `gruldo_ref` (`xschem/gruldo_ref.sch`), is designed on its schematic and drawn in part, and `signoff run signoff/ref.toml` ends SIGNOFF OPEN on its LVS, extraction and row. It is not placed in the macro yet, because with it, its strap pin and the controller's trim command in the macro the transient benches ran 3 to 10 times longer. The design notes (Trimmed reference) give its figures and `signoff/pending` lists what is open.
 
 The pass device was sized at ss, 1.62 V, 100 C, but it is weakest at ss_cold, where 5 mA takes its gate to 0.468 V. That is still 0.17 V above the amplifier's floor, so the regulator holds every row there, and the two wider devices that were tried cost more than they bought (design notes, Pass device and ladder layout).
 
