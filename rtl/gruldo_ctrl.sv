@@ -27,10 +27,9 @@ module gruldo_ctrl (
   logic        trim_match;
   logic [1:0]  pg_sync;
   logic        normal;
-  logic [2:0]  code_left;
+  logic        trim_allowed;
   logic        code_phase;
-  logic        code_accepted;
-  logic [4:0]  code_shift;
+  logic        code_last;
 
   // Combine resets
   assign reset_n = rst_n & por_n;
@@ -48,11 +47,12 @@ module gruldo_ctrl (
   assign pg_out = pg & (ref_ready | ~ref_sel);
 
   // Compare the incoming key
-  // Neither key is matched while the code bits of a trim command come in.
+  // The code bits of a trim command shift into the key register behind a
+  // marker bit. While they come in, bits 15 to 7 of key_next stay zero, and
+  // neither key, whose top nine bits are not all zero, can match.
   assign key_next   = {key_shift[14:0], tdi};
-  assign code_phase = (code_left != 3'd0);
-  assign mode_match = !code_phase && (key_next == MODE_KEY);
-  assign trim_match = !code_phase && (key_next == TRIM_KEY);
+  assign mode_match = (key_next == MODE_KEY);
+  assign trim_match = (key_next == TRIM_KEY);
   assign normal     = ~(offset_en | loop_en | leak_en);
 
   // Synchronise power good
@@ -61,11 +61,14 @@ module gruldo_ctrl (
     else          pg_sync <= {pg_sync[0], pg_out};
   end
 
-  // Shift the key, clear on a match and through the code bits
+  // Shift the key, clear it on a match, and mark the start of the code bits
+  // An accepted trim key leaves a marker in bit 0. When the marker reaches
+  // bit 5, tdi carries the sixth code bit, and the register is cleared.
   always_ff @(posedge tck or negedge reset_n) begin
-    if (!reset_n)                                    key_shift <= '0;
-    else if (mode_match || trim_match || code_phase) key_shift <= '0;
-    else                                             key_shift <= key_next;
+    if (!reset_n)                                   key_shift <= '0;
+    else if (trim_match && trim_allowed)            key_shift <= 16'd1;
+    else if (mode_match || trim_match || code_last) key_shift <= '0;
+    else                                            key_shift <= key_next;
   end
 
   // Step the mode
@@ -86,26 +89,22 @@ module gruldo_ctrl (
   // Judge the trim command on the key's last edge
   // A trim is refused in every test mode, so each code is judged on a
   // regulating output. With the internal reference pg depends on the code
-  // itself, so pg is required only with the vref pin. A refused command still
-  // takes its six code bits.
+  // itself, so pg is required only with the vref pin. The code bits of a
+  // refused command shift in as key bits, and six bits after a cleared
+  // register cannot complete a key.
+  assign trim_allowed = normal && (ref_sel || pg_sync[1]);
+  assign code_last    = code_phase && key_shift[5];
+
   always_ff @(posedge tck or negedge reset_n) begin
-    if (!reset_n) begin
-      code_left     <= 3'd0;
-      code_accepted <= 1'b0;
-      code_shift    <= '0;
-    end else if (trim_match) begin
-      code_left     <= 3'd6;
-      code_accepted <= normal && (ref_sel || pg_sync[1]);
-    end else if (code_phase) begin
-      code_left     <= code_left - 3'd1;
-      code_shift    <= {code_shift[3:0], tdi};
-    end
+    if (!reset_n)                          code_phase <= 1'b0;
+    else if (trim_match && trim_allowed)   code_phase <= 1'b1;
+    else if (code_last)                    code_phase <= 1'b0;
   end
 
-  // Load the code in one step after its sixth bit
+  // Load the code in one step with its sixth bit
   always_ff @(posedge tck or negedge reset_n) begin
-    if (!reset_n)                                trim <= TRIM_MID;
-    else if (code_left == 3'd1 && code_accepted) trim <= {code_shift, tdi};
+    if (!reset_n)       trim <= TRIM_MID;
+    else if (code_last) trim <= key_next[5:0];
   end
 
 endmodule
