@@ -1,4 +1,4 @@
-Gruldo offset mode
+Gruldo offset mode by key
 
 .include $ROOT/spice/gruldo.spice
 .include $ROOT/benches/fixture.spice
@@ -18,6 +18,9 @@ Vtdi tdi_source 0 pwl(0 0 9.95u 0 9.951u {vdd} 10.05u {vdd} 10.051u 0 10.15u 0 1
 * Tighten truncation control: with the default, one step spans a whole clock edge and the key
 * register loses bits to a race that the circuit does not have
 .options trtol=1
+* KLU solves the matrix. With Gear integration, which the benches without a clock use, and steps
+* of up to 20 ns, the offset bench did not enter offset mode by key
+.options klu
 
 .control
 set num_threads=1

@@ -99,7 +99,7 @@ Leakage     The pass gate is pulled to ``vin``, so the pass device is off.  High
 
 To step to the next mode, you shift the 16-bit key A5C3 (hexadecimal) into ``tdi``, most significant bit first, one bit on each rising edge of ``tck``. Each key advances the mode from normal to offset, loop gain, leakage and back to normal. The key register is cleared after each match, so every step needs the whole key again. A key is accepted from normal mode only while ``pg`` is high, and ``pg`` is synchronised to ``tck``, so ``pg`` must be high for at least two ``tck`` cycles before the last bit of the key. Steps between test modes ignore ``pg``, because ``vout`` is not in regulation in any of them. Asserting ``rst_n`` low returns the controller to normal mode at once.
 
-The offset testbench shifts the key at 10 MHz, changing ``tdi`` at each falling edge of ``tck``. In offset mode, the reading on ``atest`` less ``vref`` equals the amplifier's offset in normal operation to within the figures of the rows ``offset_mode`` and ``offset_mode_corners``. ``pg`` drops in this mode, because ``vout`` sits near ``vref`` (row ``pg_offset_low``). The current sink in this mode keeps the pass device at its normal operating point, and you should allow for it in the tester's load on ``vout``.
+The testbench ``offset_key`` shifts the key at 10 MHz, changing ``tdi`` at each falling edge of ``tck``, and lets the mode settle. In offset mode, the reading on ``atest`` less ``vref`` equals the amplifier's offset in normal operation to within the figures of the rows ``offset_mode_corners`` (by key, every corner) and ``offset_mode`` (30 mismatch samples, each read from two operating points of the bench ``offset`` with the controller held in normal and then in offset mode). ``pg`` drops in this mode, because ``vout`` sits near ``vref`` (row ``pg_offset_low``). The current sink in this mode keeps the pass device at its normal operating point, and you should allow for it in the tester's load on ``vout``.
 
 In loop-gain mode, ``vout`` is set by the level on ``atest``, so drive ``atest`` near 0.600 V before you step into this mode. The return ratio is minus the small-signal voltage of the ladder tap (half of ``vout``) over that of ``atest``. The loop testbench holds ``atest`` at half of ``vout`` at DC through a servo and injects the small signal through a capacitor.
 

@@ -98,7 +98,7 @@ The first circuit was then read as netlists and waveforms and run at crossings b
      - At ff_hot the offset-mode reading was 11.6 mV off the normal-mode offset. With ``vout`` at 0.6 V the pass device leaks, its gate sat 0.18 V under ``vin``, and the output-side fold source left saturation.
      - serious
      - An nfet (W=2, L=1) from ``vout`` to ``vss``, gated by ``offset_en``, sinks about 0.2 mA in offset mode and holds the gate near its normal level.
-     - The project's row offset_mode_corners at every corner, 0.37 mV at worst (extracted). The locked row offset_mode keeps its 30 samples at tt.
+     - The project's row offset_mode_corners at every corner, the mode entered by key (bench offset_key), 0.37 mV at worst (extracted). The locked row offset_mode keeps its 30 samples at tt, each read from two operating points of one sample (bench offset).
    * - 15
      - Margins too thin for extraction: 40.25 dB of rejection at ff, 1.62 V, -20 C, 40.5 dB at ss_cold, and 47.8 degrees at ff_hot and 50 uA.
      - serious

@@ -132,9 +132,16 @@ def storage_elements(cells, top):
     return elements
 
 
-def holds(text, top, prefix, mode, supply):
-    """Lines that hold every flip-flop and latch of `top` in `mode`."""
+def holds(text, top, prefix, mode, supply, switched=()):
+    """Lines that hold every flip-flop and latch of `top` in `mode`.
+
+    An output in `switched` follows node OUTPUT_on (0 or 1) of the deck instead, so that one run can
+    change the mode by alter between operating points and keep its mismatch sample.
+    """
     cells = parse_cells(text)
+    unknown = [output for output in switched if output not in MODES["offset"] | MODES["loop"] | MODES["leakage"]]
+    if unknown:
+        raise NetlistError(f"only the mode enables can be switched, not {', '.join(unknown)}")
     if top not in cells:
         raise NetlistError(f"subcircuit {top} not found")
     wanted = MODES[mode]
@@ -150,6 +157,9 @@ def holds(text, top, prefix, mode, supply):
             bit = int(trim.group(1))
             target = f"trim_hold{bit}"
             sources.append(f"Btrim_hold{bit} {target} 0 v=v({supply})*{gain(trim_bit(bit), inverted)}")
+        elif output in switched:
+            target = f"{output}_hold"
+            sources.append(f"B{target} {target} 0 v=v({supply})*{gain(f'v({output}_on)', inverted)}")
         elif output == REFERENCE_OUTPUT:
             target = "ref_sel_hold"
             sources.append(f"Eref_sel_hold {target} 0 {supply} 0 {{{gain('ref_int', inverted)}}}")
@@ -162,7 +172,7 @@ def holds(text, top, prefix, mode, supply):
     # Refuse a netlist without every expected storage element
     if not resistors:
         raise NetlistError(f"subcircuit {top} has no flip-flop")
-    expected = [*wanted, *(f"trim_{bit}" for bit in range(TRIM_BITS)), REFERENCE_OUTPUT]
+    expected = [*wanted, *switched, *(f"trim_{bit}" for bit in range(TRIM_BITS)), REFERENCE_OUTPUT]
     missing = [output for output in expected if output not in seen]
     if missing:
         raise NetlistError(f"no flip-flop or latch drives {', '.join(missing)}")
@@ -179,11 +189,14 @@ def main(argv=None):
     parser.add_argument("--prefix", required=True, help="instance path of the controller, such as xdut.xctrl")
     parser.add_argument("--mode", required=True, choices=sorted(MODES))
     parser.add_argument("--supply", default="vin", help="bench node of the controller's supply")
+    parser.add_argument("--switch", action="append", default=[], metavar="OUTPUT",
+                        help="mode enable whose hold follows node OUTPUT_on of the deck (0 or 1)")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     try:
         log(f"reading {args.spice}")
-        lines = holds(read_text(args.spice, "netlist"), args.top, args.prefix, args.mode, args.supply)
+        lines = holds(read_text(args.spice, "netlist"), args.top, args.prefix, args.mode, args.supply,
+                      tuple(args.switch))
     except NetlistError as error:
         log(f"error: {error}")
         return 1
@@ -194,6 +207,8 @@ def main(argv=None):
         handle.write("* The trim code follows the voltage of node trim_code (0 to 63) and the reference strap\n")
         handle.write("* the parameter ref_int (0 or 1). Drive trim_code and define ref_int in the deck, and tie\n")
         handle.write("* the ref_int pin to match.\n")
+        for output in args.switch:
+            handle.write(f"* {output} follows node {output}_on (0 or 1), which the deck drives.\n")
         handle.write("\n".join(lines) + "\n")
     log(f"wrote {sum(line.startswith('R') for line in lines)} storage states to {args.output}")
     return 0

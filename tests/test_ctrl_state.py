@@ -73,6 +73,19 @@ def test_trim_holds_follow_the_code_node():
         assert read == code
 
 
+def test_switched_enable_follows_its_node():
+    print("offset_en switched: its loop node follows offset_en_on, inverted, and loop_en stays low (node high)")
+    lines = ctrl_state.holds(CASE, "controller", "xdut.xctrl", "normal", "vin", ("offset_en",))
+    assert hold_of(lines, "xc0")[1:] == ["xdut.xctrl.xc0.store_a", "offset_en_hold", "1k"]
+    assert source_of(lines, "Boffset_en_hold") == "Boffset_en_hold offset_en_hold 0 v=v(vin)*(1 - v(offset_en_on))"
+    assert hold_of(lines, "xc1")[2] == "vin"
+
+
+def test_switching_a_trim_bit_fails():
+    with pytest.raises(NetlistError, match="only the mode enables"):
+        ctrl_state.holds(CASE, "controller", "xdut.xctrl", "normal", "vin", ("trim_2",))
+
+
 def test_reference_latch_follows_the_strap():
     print("ref_sel latch held from ref_int through its loop node")
     lines = ctrl_state.holds(CASE, "controller", "xdut.xctrl", "normal", "vin")
