@@ -15,11 +15,18 @@ Iload vout 0 {iload}
 * Tighten truncation control: with the default, 10 ns trapezoidal steps ring and can flip
 * a controller latch as the power-on reset releases
 .options trtol=1
+* Gear integration damps the ringing of trapezoidal steps at the controller's latches, so quiet
+* stretches may take longer steps (the design notes compare it with trapezoidal steps). KLU solves
+* the matrix.
+.options method=gear klu
+* 1 TOhm from every node to ground helps the operating point converge (about a quarter less run time
+* at tt); it moves vout by about 10 uV
+.options rshunt=1e12
 
 .control
 set num_threads=1
 save vout xdut.pordly
-tran 10n 3u
+tran 10n 3u 0 50n
 
 * Stop where the power-on delay did not start discharged, as when the .ic missed its node
 meas tran pordly_start find v(xdut.pordly) at=0

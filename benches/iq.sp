@@ -14,11 +14,15 @@ Iload vout 0 50u
 * Tighten truncation control: with the default, 10 ns trapezoidal steps ring and can flip
 * a controller latch as the power-on reset releases
 .options trtol=1
+* Gear integration damps the ringing of trapezoidal steps at the controller's latches, so quiet
+* stretches may take longer steps (the design notes compare it with trapezoidal steps). KLU solves
+* the matrix.
+.options method=gear klu
 
 .control
 set num_threads=1
 save vout i(vin) xdut.por_n xdut.pordly
-tran 10n 20u
+tran 10n 20u 0 20n
 
 * Stop where the power-on delay did not start discharged, as when the .ic missed its node
 meas tran pordly_start find v(xdut.pordly) at=0

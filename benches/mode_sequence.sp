@@ -35,6 +35,9 @@ Vtdi4 tdi4 0 pwl(0 0 1n {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 301
 * Tighten truncation control: with the default, one step spans a whole clock edge and the key
 * register loses bits to a race that the circuit does not have
 .options trtol=1
+* KLU solves the matrix. With Gear integration, which the benches without a clock use, and steps
+* of up to 20 ns, the offset bench did not enter offset mode by key
+.options klu
 
 .control
 set num_threads=1

@@ -14,11 +14,15 @@ Iload vout 0 pwl(0 0 10u 50u)
 * Tighten truncation control: with the default, 10 ns trapezoidal steps ring and can flip
 * a controller latch as the power-on reset releases
 .options trtol=1
+* Gear integration damps the ringing of trapezoidal steps at the controller's latches, so quiet
+* stretches may take longer steps (the design notes compare it with trapezoidal steps). KLU solves
+* the matrix.
+.options method=gear klu
 
 .control
 set num_threads=1
 save vout pg vin xdut.nres
-tran 10n 60u
+tran 10n 60u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vin) v(vout) v(pg) v(xdut.nres)

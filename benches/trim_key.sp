@@ -38,6 +38,9 @@ Vtdi tdi_source 0 pwl(0 0 100n 0 101n {vdd} 200n {vdd} 201n 0 400n 0 401n {vdd} 
 
 * Tighten truncation control and cap the step, as in the mode sequence
 .options trtol=1
+* KLU solves the matrix. With Gear integration, which the benches without a clock use, and steps
+* of up to 20 ns, the offset bench did not enter offset mode by key
+.options klu
 
 .control
 set num_threads=1
