@@ -1009,3 +1009,59 @@ C {lab_pin.sym} 4820 -1230 0 1 {name=l_mrd2n_d lab=ready}
 C {lab_pin.sym} 4780 -1200 0 0 {name=l_mrd2n_g lab=ready_slow_n}
 C {lab_pin.sym} 4820 -1170 0 1 {name=l_mrd2n_s lab=vss}
 C {lab_pin.sym} 4820 -1200 0 1 {name=l_mrd2n_b lab=vss}
+T {Power-down while the vref pin is selected: ref_sel low holds vgp at vin, so every mirror, the amplifier and the start-up are off, and the unused reference draws only leakage} 3160 -1500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -1360 0 0 {name=MOFFP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -1330 0 1 {name=lpd0 lab=vgp}
+C {lab_pin.sym} 3180 -1360 0 0 {name=lpd1 lab=ref_sel}
+C {lab_pin.sym} 3220 -1390 0 1 {name=lpd2 lab=vin}
+C {lab_pin.sym} 3220 -1360 0 1 {name=lpd3 lab=vin}
+T {Minimum size: it only holds vgp, which nothing pulls down while kick is clamped} 3160 -1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -1160 0 0 {name=MOFFN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -1190 0 1 {name=lpd4 lab=kick}
+C {lab_pin.sym} 3180 -1160 0 0 {name=lpd5 lab=ref_sel_n}
+C {lab_pin.sym} 3220 -1130 0 1 {name=lpd6 lab=vss}
+C {lab_pin.sym} 3220 -1160 0 1 {name=lpd7 lab=vss}
+T {Clamps kick low, so the start-up cannot pull vgp down: it sinks the nA of the MS1 stack} 3160 -1100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 -1360 0 0 {name=MONP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3460 -1330 0 1 {name=lpd8 lab=ref_sel_n}
+C {lab_pin.sym} 3420 -1360 0 0 {name=lpd9 lab=ref_sel}
+C {lab_pin.sym} 3460 -1390 0 1 {name=lpd10 lab=vin}
+C {lab_pin.sym} 3460 -1360 0 1 {name=lpd11 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 -1160 0 0 {name=MONN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3460 -1190 0 1 {name=lpd12 lab=ref_sel_n}
+C {lab_pin.sym} 3420 -1160 0 0 {name=lpd13 lab=ref_sel}
+C {lab_pin.sym} 3460 -1130 0 1 {name=lpd14 lab=vss}
+C {lab_pin.sym} 3460 -1160 0 1 {name=lpd15 lab=vss}
+T {Inverter for the clamp, minimum size} 3400 -1300 0 0 0.25 0.25 {}
