@@ -73,7 +73,7 @@ The trips come from the extracted comparator alone, biased by the core's bias an
 Internal reference and trim
 ---------------------------
 
-Tie ``ref_int`` to ``vin`` to run the macro from its own 0.600 V reference, and leave ``vref`` open. The controller samples the strap while it is in reset, so a power-on reset or ``rst_n`` takes a new strap level, and a change at any other time has no effect. With the strap high, the amplifier and the power-good comparator take the internal reference once its ready signal rises, and ``pg`` stays low until then. With the strap low, both take the ``vref`` pin, and the macro behaves as described in the rest of this datasheet.
+Tie ``ref_int`` to ``vin`` to run the macro from its own 0.600 V reference, and leave ``vref`` open. The controller samples the strap while it is in reset, so a power-on reset or ``rst_n`` takes a new strap level, and a change at any other time has no effect. With the strap high, the amplifier and the power-good comparator take the internal reference once its ready signal rises, and ``pg`` stays low until then. With the strap low, both take the ``vref`` pin, the reference is powered down and draws only leakage, and the macro behaves as described in the rest of this datasheet.
 
 The reference's level is set by a 6-bit code, 3.2 mV a code at ``vout`` (3.1 to 3.3 mV over every code and the three corners). Reset loads the mid code, 32. To load a code, shift the 16-bit trim key 4CEC (hexadecimal) into ``tdi`` followed by the six code bits, all most significant bit first, one bit on each rising edge of ``tck``. The code takes effect at once after its sixth bit, and no intermediate code reaches the reference. The command changes no test mode. It is refused in any test mode, so you trim on a regulating output. With the strap high it is accepted whatever ``pg`` is, because ``pg`` depends on the code. With the strap low it needs ``pg`` high, as the mode key does. Neither key can match while the code bits come in.
 
@@ -697,6 +697,10 @@ Plots
 .. figure:: psrr_tt.png
 
    Supply rejection from ``vin`` to ``vout`` at tt and 5 mA, made by ``make psrr-plot`` (``signoff sim signoff/gruldo.toml psrr --corner tt``). The analog macro is extracted, and the controller is its cell netlist. The triangles are the specification's points at 10 kHz and, as a stretch, at 1 MHz.
+
+.. figure:: trim_tt.png
+
+   ``vout`` at 50 uA from -20 to 100 C with the internal reference, ten mismatch samples at tt, at the mid code (grey) and at the code that one trim at 27 C chose (blue), made by ``make trim-plot`` (``signoff sim signoff/crossings/gruldo_crossings.toml trim_curve --corner tt --samples 10``). The analog macro is extracted, and the reference is its schematic. The code comes from a bench source, as in CI's trim search. The worst trimmed sample lies 7.4 mV from 1.200 V, the worst untrimmed one 38.3 mV.
 
 .. figure:: step_model_tt.png
 

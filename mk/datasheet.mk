@@ -31,3 +31,12 @@ psrr-plot: all
 	signoff sim signoff/gruldo.toml psrr --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/psrr
 	python3 scripts/plots.py psrr $(DATASHEET_RUNS)/psrr/spec/psrr/tt/psrr.dat -o doc/psrr_tt.png \
 	  --title "Supply rejection at 5 mA, tt, $(PLOT_VIEW)"
+
+# Read vout from -20 to 100 C before and after one trim at 27 C, ten samples at tt, and plot them
+TRIM_PLOT_SAMPLES := 10
+.PHONY: trim-plot
+trim-plot: all
+	signoff sim signoff/crossings/gruldo_crossings.toml trim_curve --corner tt --samples $(TRIM_PLOT_SAMPLES) -j 2 \
+	  --out $(DATASHEET_RUNS)/trim
+	python3 scripts/plots.py trim $(DATASHEET_RUNS)/trim/spec/trim_curve/tt_sample_*/curve.dat -o doc/trim_tt.png \
+	  --title "Trim at 27 C, $(TRIM_PLOT_SAMPLES) samples, tt, $(PLOT_VIEW), reference schematic"

@@ -135,6 +135,28 @@ def psrr(args):
     return figure
 
 
+def trim(args):
+    curves = []
+    for path in args.curves:
+        print(f"plots: reading {path}")
+        curves.append(load_columns(path, ["temp", "mid", "trimmed"]))
+
+    # Draw every sample before and after its trim, with the project's 12 mV band
+    figure, axis = plt.subplots(figsize=(7, 4))
+    axis.axhspan(1.188, 1.212, color="tab:green", alpha=0.15, label="1.200 V +/- 12 mV")
+    for index, columns in enumerate(curves):
+        axis.plot(columns["temp"], columns["mid"], color="grey", linewidth=0.8, marker=".",
+                  label="mid code, untrimmed" if index == 0 else None)
+        axis.plot(columns["temp"], columns["trimmed"], color="tab:blue", linewidth=0.9, marker=".",
+                  label="code chosen at 27 C" if index == 0 else None)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("vout at 50 uA (V)")
+    axis.set_title(args.title)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="upper right", fontsize="small")
+    return figure
+
+
 def model_step(args):
     print(f"plots: reading {args.run}")
     transistors = read_table(Path(args.run) / "step.dat", 3)
@@ -217,11 +239,14 @@ def parse(argv):
     entry = plots.add_parser("psrr", help="supply rejection against frequency")
     entry.add_argument("trace", help="psrr.dat written by benches/psrr.sp")
     entry.set_defaults(draw=psrr)
+    entry = plots.add_parser("trim", help="vout against temperature before and after trim")
+    entry.add_argument("curves", nargs="+", help="curve.dat files written by scripts/trim_search.py --curve")
+    entry.set_defaults(draw=trim)
     entry = plots.add_parser("model-step", help="load step, model against transistors")
     entry.add_argument("run", help="run folder of the model bench, with step.dat and model_step.dat")
     entry.add_argument("--transistors", required=True, help="legend of the transistors' trace")
     entry.set_defaults(draw=model_step)
-    for name in ("step", "startup", "loop", "psrr", "model-step"):
+    for name in ("step", "startup", "loop", "psrr", "trim", "model-step"):
         plots.choices[name].add_argument("--title", required=True, help="title, with the corner and view")
         plots.choices[name].add_argument("-o", "--output", required=True, help="PNG file")
 

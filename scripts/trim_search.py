@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Gruldo trim search"""
 
+import argparse
 import math
 import os
 import shutil
@@ -18,6 +19,7 @@ SECOND = 48
 LEAST_STEP = 0.25e-3
 CHECK_STEPS = 0.75
 READS = ("cold_50u", "cold_5m", "hot_50u", "hot_5m")
+CURVE_TEMPS = (-20, 0, 27, 50, 75, 100)
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -83,7 +85,42 @@ def judge(values):
     return figures
 
 
-def prepare(folder):
+def curve_lines(temps=CURVE_TEMPS):
+    """Control lines that read vout at 50 uA at each temperature, at the mid code and the chosen
+    code, after the search in the same run."""
+    lines = ["* vout against temperature at the mid code and the chosen code, 50 uA", "alter iload dc=50u"]
+    for index, temp in enumerate(temps):
+        lines += [f"option temp={temp}",
+                  f"alter vtrim_code dc={MID}", "op", "let curve_point = v(vout)",
+                  f'echo "curve_mid_{index} = $&curve_point"',
+                  "alter vtrim_code dc=$&code", "op", "let curve_point = v(vout)",
+                  f'echo "curve_trimmed_{index} = $&curve_point"']
+    return lines
+
+
+def add_curve(deck_text, temps=CURVE_TEMPS):
+    """The deck with the curve's readings before the end of its control block."""
+    if deck_text.count(".endc") != 1:
+        raise TrimError("the deck has no single .endc to add the curve before")
+    return deck_text.replace(".endc", "\n".join(curve_lines(temps)) + "\n.endc")
+
+
+def curve_table(values, temps=CURVE_TEMPS):
+    """Rows of temperature, vout at the mid code and vout at the chosen code."""
+    rows = []
+    for index, temp in enumerate(temps):
+        rows.append((temp, values[f"curve_mid_{index}"], values[f"curve_trimmed_{index}"]))
+    return rows
+
+
+def write_curve(path, rows):
+    with open(path, "w") as handle:
+        handle.write("temp mid trimmed\n")
+        for temp, mid, trimmed in rows:
+            handle.write(f"{temp:g} {mid:.6f} {trimmed:.6f}\n")
+
+
+def prepare(folder, curve=False):
     for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
         source = os.environ.get(variable)
         if not source or not Path(source).is_file():
@@ -92,7 +129,8 @@ def prepare(folder):
             shutil.copy(source, folder / name)
     if not DECK.is_file():
         raise TrimError(f"{DECK} is missing")
-    shutil.copy(DECK, folder / DECK.name)
+    text = DECK.read_text()
+    (folder / DECK.name).write_text(add_curve(text) if curve else text)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
 
@@ -106,7 +144,7 @@ def check_log(output):
             raise TrimError("an operating point failed every stepping method and fell back to a transient op")
 
 
-def run(folder):
+def run(folder, curve=False):
     """Search and read in one ngspice run, so that every reading is of the same mismatch sample."""
     result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     output = result.stdout + result.stderr
@@ -115,18 +153,27 @@ def run(folder):
         raise TrimError(f"ngspice exited with {result.returncode}")
     check_log(output)
     names = ["search_mid", "search_48", "search_code", "read_trimmed"] + [f"read_{name}" for name in READS]
+    if curve:
+        names += [f"curve_{code}_{index}" for code in ("mid", "trimmed") for index in range(len(CURVE_TEMPS))]
     return parse_values(output, names)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim search of one mismatch sample.")
+    parser.add_argument("--curve", action="store_true",
+                        help="also read vout from -20 to 100 C at the mid and the chosen code into curve.dat")
+    args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     if not folder.is_dir():
         print("trim: SIGNOFF_DIR names no folder", file=sys.stderr)
         return 1
     try:
-        prepare(folder)
+        prepare(folder, args.curve)
         log(f"searching at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '?')}")
-        figures = judge(run(folder))
+        values = run(folder, args.curve)
+        figures = judge(values)
+        if args.curve:
+            write_curve(folder / "curve.dat", curve_table(values))
         log(f"code {figures['code']} gives {figures['trimmed']:.5f} V at 27 C")
     except (TrimError, OSError, subprocess.TimeoutExpired) as error:
         print(f"trim: {error}", file=sys.stderr)

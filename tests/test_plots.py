@@ -108,6 +108,31 @@ def test_psrr_plot_fails(tmp_path):
     assert not output.exists()
 
 
+def write_curve(path, offset, header="temp mid trimmed"):
+    temps = np.array([-20, 0, 27, 50, 75, 100])
+    mid = 1.2 + offset + 1e-5 * (temps - 45) ** 2 / 10
+    np.savetxt(path, np.column_stack([temps, mid, mid - offset]), header=header, comments="")
+    return path
+
+
+def test_trim_plot(tmp_path):
+    print("two samples before and after trim")
+    curves = [str(write_curve(tmp_path / f"curve{index}.dat", offset)) for index, offset in enumerate((0.02, -0.03))]
+    output = tmp_path / "trim.png"
+    assert plots.main(["trim", *curves, "-o", str(output), *TITLE]) == 0
+    assert_png(output)
+
+
+def test_trim_plot_fails(tmp_path):
+    print("a missing curve, and one without the trimmed column")
+    output = tmp_path / "trim.png"
+    good = str(write_curve(tmp_path / "good.dat", 0.01))
+    assert plots.main(["trim", good, str(tmp_path / "none.dat"), "-o", str(output), *TITLE]) == 1
+    bad = str(write_curve(tmp_path / "bad.dat", 0.01, "temp mid other"))
+    assert plots.main(["trim", good, bad, "-o", str(output), *TITLE]) == 1
+    assert not output.exists()
+
+
 def test_model_step_plot(tmp_path):
     print("model step plot in both views")
     write_step(tmp_path / "step.dat", 0.1)

@@ -109,7 +109,7 @@ def test_log_with_a_transient_operating_point_fails():
 
 def test_run_without_a_folder_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
-    assert trim.main() == 1
+    assert trim.main([]) == 1
 
 
 def test_run_without_the_netlist_fails(monkeypatch, tmp_path):
@@ -118,4 +118,32 @@ def test_run_without_the_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert trim.main() == 1
+    assert trim.main([]) == 1
+
+
+def test_curve_reads_both_codes_at_each_temperature():
+    print("two temperatures: four operating points after the search, code from the deck's choice")
+    lines = trim.curve_lines((-20, 100))
+    assert lines.count("op") == 4
+    assert lines.index("option temp=-20") < lines.index("option temp=100")
+    assert 'echo "curve_trimmed_1 = $&curve_point"' in lines
+    assert "alter vtrim_code dc=$&code" in lines
+
+
+def test_curve_goes_before_the_end_of_the_control_block():
+    deck = trim.add_curve(".control\nop\n.endc\n.end\n", (27,))
+    assert deck.index("curve_mid_0") < deck.index(".endc") < deck.index(".end\n", deck.index(".endc") + 1)
+    with pytest.raises(trim.TrimError, match="single .endc"):
+        trim.add_curve(".control\nop\n.end\n", (27,))
+
+
+def test_curve_table_in_temperature_order(tmp_path):
+    print("readings at -20 and 100 C land in their own rows, mid before trimmed")
+    values = {"curve_mid_0": 1.21, "curve_trimmed_0": 1.201, "curve_mid_1": 1.22, "curve_trimmed_1": 1.199}
+    rows = trim.curve_table(values, (-20, 100))
+    assert rows == [(-20, 1.21, 1.201), (100, 1.22, 1.199)]
+    trim.write_curve(tmp_path / "curve.dat", rows)
+    assert (tmp_path / "curve.dat").read_text().splitlines() == ["temp mid trimmed", "-20 1.210000 1.201000",
+                                                                  "100 1.220000 1.199000"]
+    with pytest.raises(KeyError):
+        trim.curve_table({"curve_mid_0": 1.2}, (-20,))
