@@ -19,9 +19,10 @@ Iload vout 0 {iload}
 * stretches may take longer steps (the design notes compare it with trapezoidal steps). KLU solves
 * the matrix.
 .options method=gear klu
-* 1 TOhm from every node to ground helps the operating point converge (about a quarter less run time
-* at tt); it moves vout by about 10 uV
-.options rshunt=1e12
+* 1 TOhm from every node to ground helps the operating point converge (about a fifth less run time
+* at tt); it moves vout by about 10 uV. The operating point never converges by plain Newton steps,
+* so it goes to gmin stepping at once (noopiter), which saves about a tenth more
+.options rshunt=1e12 noopiter
 
 .control
 set num_threads=1

@@ -6,14 +6,19 @@ Gruldo offset mode by key
 Vin vin 0 {vdd}
 Iload vout 0 50u
 
-* Shift key A5C3, MSB first, at 10 MHz once power good is up
-Vtck tck_source 0 pulse(0 {vdd} 10u 1n 1n 49n 100n)
-Vtdi tdi_source 0 pwl(0 0 9.95u 0 9.951u {vdd} 10.05u {vdd} 10.051u 0 10.15u 0 10.151u {vdd} 10.25u {vdd} 10.251u 0
-+ 10.35u 0 10.351u 0 10.45u 0 10.451u {vdd} 10.55u {vdd} 10.551u 0 10.65u 0 10.651u {vdd} 10.75u {vdd} 10.751u {vdd}
-+ 10.85u {vdd} 10.851u {vdd} 10.95u {vdd} 10.951u 0 11.05u 0 11.051u 0 11.15u 0 11.151u 0 11.25u 0 11.251u 0
-+ 11.35u 0 11.351u {vdd} 11.45u {vdd} 11.451u {vdd} 11.55u {vdd} 11.551u 0)
+* Shift key A5C3, MSB first, at 10 MHz from 0.5 us
+Vtck tck_source 0 pulse(0 {vdd} 0.5u 1n 1n 49n 100n)
+Vtdi tdi_source 0 pwl(0 0 0.45u 0 0.451u {vdd} 0.55u {vdd} 0.551u 0 0.65u 0 0.651u {vdd} 0.75u {vdd} 0.751u 0
++ 0.85u 0 0.851u 0 0.95u 0 0.951u {vdd} 1.05u {vdd} 1.051u 0 1.15u 0 1.151u {vdd} 1.25u {vdd} 1.251u {vdd}
++ 1.35u {vdd} 1.351u {vdd} 1.45u {vdd} 1.451u 0 1.55u 0 1.551u 0 1.65u 0 1.651u 0 1.75u 0 1.751u 0
++ 1.85u 0 1.851u {vdd} 1.95u {vdd} 1.951u {vdd} 2.05u {vdd} 2.051u 0)
 
-.ic v(xdut.pordly)=0
+* Start with the regulator up, the power-on delay charged and the controller in normal mode. The
+* operating point is found with the storage nodes set, and the transient lets them go.
+.include $ROOT/build/ctrl/start_normal.spice
+
+* 1 TOhm from every node to ground helps the operating point with its storage nodes set converge
+.options rshunt=1e12
 
 * Tighten truncation control: with the default, one step spans a whole clock edge and the key
 * register loses bits to a race that the circuit does not have
@@ -24,26 +29,36 @@ Vtdi tdi_source 0 pwl(0 0 9.95u 0 9.951u {vdd} 10.05u {vdd} 10.051u 0 10.15u 0 1
 
 .control
 set num_threads=1
-save vout atest vref pg vin xdut.g1 xdut.offset_en xdut.pordly
+save vout atest vref pg vin xdut.g1 xdut.offset_en xdut.loop_en xdut.leak_en xdut.por_n
 * Cap the step at 5 ns as well: a 7 ns step in a quiet stretch of offset mode flipped the
 * controller's offset flip-flop with no clock edge in one mismatch sample
-tran 10n 20u 0 5n
+tran 10n 10.5u 0 5n
 
-* Stop where the power-on delay did not start discharged, as when the .ic missed its node
-meas tran pordly_start find v(xdut.pordly) at=0
-if pordly_start > 0.05
-  echo "error: pordly started at $&pordly_start V, not near 0 V"
+* Stop where the controller did not start released in normal mode, as when the initial
+* conditions missed their nodes
+meas tran por_start find v(xdut.por_n) at=0
+meas tran vin_start find v(vin) at=0
+meas tran modes_start find v(xdut.offset_en) at=0
+meas tran loop_start find v(xdut.loop_en) at=0
+meas tran leak_start find v(xdut.leak_en) at=0
+let modes_start = modes_start + loop_start + leak_start
+if por_start lt 0.9 * vin_start
+  echo "error: the power-on reset is not released at the start"
+  quit
+end
+if modes_start gt 0.1
+  echo "error: a test mode is set at the start"
   quit
 end
 
 * Normal-mode offset at g1, then the offset-mode reading on atest
-meas tran g1_normal avg v(xdut.g1) from=9u to=9.9u
-meas tran vref_normal avg v(vref) from=9u to=9.9u
-meas tran atest_offset avg v(atest) from=18u to=20u
-meas tran vref_offset avg v(vref) from=18u to=20u
+meas tran g1_normal avg v(xdut.g1) from=0.1u to=0.45u
+meas tran vref_normal avg v(vref) from=0.1u to=0.45u
+meas tran atest_offset avg v(atest) from=8.5u to=10.5u
+meas tran vref_offset avg v(vref) from=8.5u to=10.5u
 let normal_offset = g1_normal - vref_normal
 let reading = atest_offset - vref_offset
-meas tran offset_enable find v(xdut.offset_en) at=20u
+meas tran offset_enable find v(xdut.offset_en) at=10.5u
 if offset_enable lt 0.9
   echo "offset: the key did not enter offset mode"
   quit 1
@@ -52,8 +67,8 @@ let error = 1000 * abs(reading - normal_offset)
 echo "error = $&error"
 
 * Power good must drop with vout near vref
-meas tran pg_level avg v(pg) from=18u to=20u
-meas tran vin_level avg v(vin) from=18u to=20u
+meas tran pg_level avg v(pg) from=8.5u to=10.5u
+meas tran vin_level avg v(vin) from=8.5u to=10.5u
 let pg_low = pg_level lt 0.5 * vin_level
 echo "pg_low = $&pg_low"
 .endc

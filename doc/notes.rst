@@ -819,7 +819,7 @@ The state holder held the wrong node of a set flip-flop
    The old rule held the gate of the inverter that drives Q. In sky130_fd_sc_hd__dfstp_1, which now holds the code's top bit, that node is the input of an output buffer outside the storage loop, so the hold left the state unset. ``scripts/ctrl_state.py`` now steps back through inverters to a node on a feedback loop, keeps track of the polarity, and fails on any cell where none lies within three inverters.
 
 splitnets broke the code bus into escaped ports
-   ``splitnets -ports`` wrote each bit of ``trim`` as an escaped port of its own, which the testbench could not drive. Plain ``splitnets`` keeps the bus and writes the same SPICE port names. The controller grew from 38 to 94 cells, and the flow's die grew from 60 to 72 um a side, where placement had raised its density target to 0.69.
+   ``splitnets -ports`` wrote each bit of ``trim`` as an escaped port of its own, which the testbench could not drive. Plain ``splitnets`` keeps the bus and writes the same SPICE port names. The controller grew from 38 to 94 cells (82 once the code shared the key register, below), and the flow's die grew from 60 to 72 um a side, where placement had raised its density target to 0.69.
 
 An operating point of the whole macro costs 6 s
    Every operating point of the extracted macro needs dynamic gmin stepping, and so does every point of a DC sweep or a temperature step, even from the point before. With the controller held through 1 kOhm on its 36 storage elements, each operating point took about four times as long as without it, and a search with the controller took about 100 s of CPU a sample. The trim search and the trim steps now place the analog macro and the reference without the controller, with the code from bench sources through 1 kOhm, which is the only part the controller plays in an operating point.
@@ -833,10 +833,33 @@ meas found nothing in a short window
 Sixteen simulations filled the memory
    Each run of the whole macro takes about 1.3 GB. Four ``signoff sim`` commands side by side started 18 runs, and the kernel killed three of them. One ``signoff`` command runs about one simulation a core, so CI needs about 10 GB on 8 cores. Run one command at a time.
 
+The whole regulator's benches ran three to ten times longer
+   With the reference and the trim command in the macro, the step bench took 680 to 741 s a corner and the offset bench 963 s a sample, against 217 s and 242 s before. In copies of the step bench's deck at tt, cut to 14 us and run in plain ngspice with signoff's start-up file (analog macro extracted, reference from its schematic, controller from its cells), every variant took the same 2,866 time points and about 6,700 iterations, and the cost lay in each iteration: 7.1 ms without the reference and the command, 14.4 ms with the larger controller alone, and 18.4 ms with the reference as well. The controller had grown from 702 to 1,510 transistors, and the reference adds 224 transistors, 49 pnps and 371 resistor units. Each kit resistor unit also carries two models of its own, so the reference's units add about 5 s to the 4 s in which ngspice expands the rest of the netlist, in every run.
+
+   The fixes, each checked at tt against the figures before it:
+
+   - The trim code now shifts into the key register behind a marker bit, with one flag for the code phase, in place of a counter, an accepted flag and a code register of its own. The controller has 82 cells and 1,170 transistors (27 flip-flops and the strap latch), the testbench passes its 1,058 checks and the reset test has no unknown output, the flow gives 8.49 ns of setup and 0.165 ns of hold slack with no violation, and the fault ctrl_trim_reversed still fails 86 checks.
+   - Every transient bench solves the matrix with KLU, which took the 14 us deck from 123 s to 100 s of analysis with the same waveform to 0.1 uV.
+   - The benches without a clock (dc, step, line, iq, startup, startup_ref) integrate by Gear with steps of up to 20 ns (50 ns in dc). On the 14 us deck Gear reads an undershoot of 100.69 mV with 5 ns steps and 100.65 mV with 20 ns steps, where trapezoidal steps read 98.39 mV at 5 ns and 101.44 mV at 20 ns. The whole step bench at tt then takes 120 s and reads 100.23 mV, 89.5 mV of overshoot, 3.21 mV of settled error and 0.61 us of settling, against 98.4, 91.1, 3.2 and 0.60 before. The start-up bench at tt takes 164 s, against 466 s, and reads 11.69 and 16.42 us, against 11.68 and 16.41 us.
+   - The benches with a clock keep trapezoidal steps of at most 5 ns. With Gear and steps of up to 20 ns, the offset bench at tt did not enter offset mode by key, and with Gear at 5 ns, or trapezoidal at 20 ns, it did (0.1615 mV in both), so the cause lies in Gear's longer steps across the clock edges and was not followed further.
+   - The 30 mismatch samples of the locked offset row come from two operating points of one run (bench ``offset``): the controller is held in normal mode with its offset flip-flop following a node of the deck, which ``alter`` switches between the two. The bench stops if a test mode is set in the normal point, if offset mode is not set in the second, or if ``vout`` does not sit where each mode puts it. A sample takes about 20 s in place of 250 to 370 s, and the nominal reading at tt is 0.1676 mV against 0.1615 mV by key. The entry by key, the settling and ``pg`` in offset mode stay at every corner in the bench ``offset_key``, which is the former offset bench.
+   - In some samples the offset-mode operating point fell through dynamic and true gmin stepping to source stepping and ran for more than 4 minutes. A shunt of 1 TOhm from every node to ground (``.options rshunt=1e12``) lets it converge by dynamic gmin stepping in 23 s, and 10 GOhm moved the reading by 0.2 uV. In the dc bench the same shunt took about a fifth off the run at tt and moved ``vout`` by 10 uV. In the trim search it saved no time and moved one sample's chosen code, so the search has none.
+
+   Not done: ngspice's ``bypass`` option saved 4% and moved the undershoot by 0.5 mV, and was left out. The reference's resistor units cost about 5 s of every run's set-up, and fewer, longer units would change the heads' share of each resistor and the reference's temperature coefficient, so they stay.
+
+The unused reference drew 3.8 uA
+   With ``ref_int`` low the reference ran all the same, and the quiescent current at tt read 51.75 uA (a run of ``signoff run signoff/gruldo.toml`` stopped after its first benches) where the macro without the reference drew 48.0 uA. ``ref_sel`` low now holds the mirror gates at ``vin`` through a pfet, clamps the start-up's kick node to ground through a minimum nfet behind an inverter, so the start-up cannot pull the gates down, and clears the ready delay through another nfet, so ``ready`` is low whenever the reference is off. The quiescent current reads 48.19 uA with ``ref_int`` low and 51.74 uA with it high (``signoff sim signoff/gruldo.toml iq --corner tt --samples 0``, analog macro extracted, reference from its schematic). The five devices are in the schematic and not yet drawn.
+
+The power-down pfet leaked into the mirror gates
+   In CI's first run with the power-down, the trimmed output at ff_hot, 100 C and 5 mA read 1.1879 V at mean less 3 sigma, against 1.188 V, where it had read 7.5 mV from 1.200 V before. The pfet was W=0.42, L=0.15, which leaks about 3 nA at ff and 100 C with its gate at its source (a one-off ngspice run of the device alone), and that current into the high-impedance mirror gates moved the reference. At L=1 the same device leaks about 1 pA, and the four trimmed rows at ff_hot read 5.9 to 8.2 mV from 1.200 V again (``signoff sim signoff/gruldo.toml trim --corner ff_hot``, before the ready clear below was added). The ready clear is an nfet of L=1 for the same reason.
+
+The strap latch flipped as the power-on reset released
+   In the same run the offset bench by key did not enter offset mode at ff_low_supply. ``ref_sel`` rose from 0 to 1 in the step in which ``por_n`` released the latch, with ``ref_int`` held at 0, and the unused reference's ``ready``, left high from the operating point, let the selector pass its dead output, so ``vout`` fell to 1.084 V and ``pg`` dropped. The same deck with Gear integration keeps ``ref_sel`` at 0 and ``vout`` at 1.2 V, so this was the trapezoidal ringing at the reset release that flipped the mode flip-flops before. Two things changed. The ready delay is now cleared while the reference is off, as above, so such a flip can no longer switch to a dead reference. And ``offset_key`` starts with the power-on delay charged and the controller set to normal mode by initial conditions on its storage nodes (``build/ctrl/start_normal.spice``, written by ``scripts/ctrl_state.py --ic``), so no reset release falls inside its transient, and it shifts the key from 0.5 us in place of 10 us. It stops if the reset is not released or a test mode is set at the start. It reads 0.1676 mV at tt and 0.1411 mV at ff_low_supply. With steps of up to 20 ns in place of 5 ns, it again did not enter offset mode, at tt and at ff_low_supply, so the 5 ns cap stays, and the run takes about as long as before because the clocked stretch and offset mode set the step. The other transient benches still start from a discharged power-on delay, as the start-up and the tester's sequence do on silicon.
+
 The reference is drawn in part
    ``layout/gruldo_ref.tcl`` places the 7 by 7 pnp array (the unit at the centre, the 24 around it, a ring of 24 dummies), two rows of 147 L=24 resistor units with R1, R2A, R2B and R3 spread evenly and mirrored about each row's centre with end dummies, the trim string with its 64 tap switches, and the branch current sources in two columns ``D A B O O B A D`` and ``D O A B S B A O``. The cell is DRC clean in KLayout and in Magic's full rules. The amplifier, cascodes, decoder, tap tree, start-up, ready and selector devices, the n-well ties and the ports are not drawn yet, so LVS, extraction and the reference's own row stay open in ``signoff/pending``. The dummies are in the schematic too (``QD``, ``RD``, ``RDT``, ``MPD``), each with every terminal on one rail.
 
    Two layout faults were met and mended. A metal 2 or metal 3 strap that ends flush with a via2 fails Magic's full rules (met3.4 and via2.4a), so the script's vias paint their own pads and straps run 0.3 um past each via's centre. A lone via2 pad of 0.34 by 0.34 um fails the 0.24 um2 minimum area of metal 3 in both decks, so a stub needs a strap of at least 0.8 um. The kit's MOSFET procedure draws its guard ring on local interconnect only, so a pfet's n-well reaches ``vin`` only through a contact and a metal 1 tie drawn by the script.
 
 Not run yet
-   The crossings of ``make crossings`` were not rerun with the reference in the macro, and no crossing bench runs on the internal reference. The full search by key and the plot of ``vout`` against temperature before and after trim are not built yet, and both stand in ``signoff/pending``.
+   The crossings of ``make crossings`` were not rerun with the reference in the macro, and no crossing bench runs on the internal reference. The full search by key is not built yet and stands in ``signoff/pending``. ``make trim-plot`` draws ``vout`` against temperature before and after trim for ten samples at tt (datasheet, Plots); its worst trimmed sample lies 7.4 mV from 1.200 V.

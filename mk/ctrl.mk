@@ -27,6 +27,11 @@ ctrl: $(CTRL_MODES:%=$(CTRL_DIR)/state_%.spice)
 $(CTRL_DIR)/state_%.spice: $(CTRL_DIR)/gruldo_ctrl.spice scripts/ctrl_state.py scripts/netlist_to_spice.py
 	python3 scripts/ctrl_state.py --spice $< --prefix xdut.xctrl --mode $* -o $@
 
+# The benches that shift a key start the controller in normal mode from initial conditions
+ctrl: $(CTRL_DIR)/start_normal.spice
+$(CTRL_DIR)/start_normal.spice: $(CTRL_DIR)/gruldo_ctrl.spice scripts/ctrl_state.py scripts/netlist_to_spice.py
+	python3 scripts/ctrl_state.py --spice $< --prefix xdut.xctrl --mode normal --ic -o $@
+
 # The offset bench switches offset mode on between two operating points of one sample
 ctrl: $(CTRL_DIR)/state_offset_switch.spice
 $(CTRL_DIR)/state_offset_switch.spice: $(CTRL_DIR)/gruldo_ctrl.spice scripts/ctrl_state.py scripts/netlist_to_spice.py

@@ -169,17 +169,49 @@ def holds(text, top, prefix, mode, supply, switched=()):
         resistors.append(f"Rhold_{instance.lower()} {path} {target} 1k")
         seen.append(output)
 
-    # Refuse a netlist without every expected storage element
-    if not resistors:
+    check_outputs(top, seen, [*wanted, *switched])
+    return sources + resistors
+
+
+def check_outputs(top, seen, wanted):
+    """Refuse a netlist without every expected storage element, or with one driven twice."""
+    if not seen:
         raise NetlistError(f"subcircuit {top} has no flip-flop")
-    expected = [*wanted, *switched, *(f"trim_{bit}" for bit in range(TRIM_BITS)), REFERENCE_OUTPUT]
+    expected = [*wanted, *(f"trim_{bit}" for bit in range(TRIM_BITS)), REFERENCE_OUTPUT]
     missing = [output for output in expected if output not in seen]
     if missing:
         raise NetlistError(f"no flip-flop or latch drives {', '.join(missing)}")
     repeated = sorted({output for output in expected if seen.count(output) > 1})
     if repeated:
         raise NetlistError(f"more than one storage element drives {', '.join(repeated)}")
-    return sources + resistors
+
+
+def initial_conditions(text, top, prefix, mode, supply="vdd"):
+    """.ic lines that start every flip-flop and latch of `top` in `mode` and then let it go.
+
+    The levels are expressions of the deck's parameters: `supply` for the supply, trim for the code
+    and ref_int for the strap.
+    """
+    cells = parse_cells(text)
+    if top not in cells:
+        raise NetlistError(f"subcircuit {top} not found")
+    wanted = MODES[mode]
+    lines = []
+    seen = []
+    for instance, output, node, inverted in storage_elements(cells, top):
+        path = f"{prefix}.{instance.lower()}.{node.lower()}"
+        trim = TRIM_OUTPUT.match(output)
+        if trim and int(trim.group(1)) < TRIM_BITS:
+            bit = int(trim.group(1))
+            level = f"(floor(trim/{2 ** bit}) - 2*floor(trim/{2 ** (bit + 1)}))"
+        elif output == REFERENCE_OUTPUT:
+            level = "ref_int"
+        else:
+            level = str(int(bool(wanted.get(output, 0))))
+        lines.append(f".ic v({path})={{{supply}*{gain(level, inverted)}}}")
+        seen.append(output)
+    check_outputs(top, seen, list(wanted))
+    return lines
 
 
 def main(argv=None):
@@ -191,15 +223,31 @@ def main(argv=None):
     parser.add_argument("--supply", default="vin", help="bench node of the controller's supply")
     parser.add_argument("--switch", action="append", default=[], metavar="OUTPUT",
                         help="mode enable whose hold follows node OUTPUT_on of the deck (0 or 1)")
+    parser.add_argument("--ic", action="store_true",
+                        help="write initial conditions on parameter vdd, which the transient lets go, in place of holds")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
+    if args.ic and args.switch:
+        log("error: --switch needs holds, not initial conditions")
+        return 1
     try:
         log(f"reading {args.spice}")
-        lines = holds(read_text(args.spice, "netlist"), args.top, args.prefix, args.mode, args.supply,
-                      tuple(args.switch))
+        text = read_text(args.spice, "netlist")
+        if args.ic:
+            lines = initial_conditions(text, args.top, args.prefix, args.mode)
+        else:
+            lines = holds(text, args.top, args.prefix, args.mode, args.supply, tuple(args.switch))
     except NetlistError as error:
         log(f"error: {error}")
         return 1
+    if args.ic:
+        with open(args.output, "w") as handle:
+            handle.write(f"* Controller started in {args.mode} mode, written by scripts/ctrl_state.py\n")
+            handle.write("* Each storage node starts at its level in the operating point and is let go in the\n")
+            handle.write("* transient. The code follows parameter trim and the strap parameter ref_int.\n")
+            handle.write("\n".join(lines) + "\n")
+        log(f"wrote {len(lines)} initial conditions to {args.output}")
+        return 0
     with open(args.output, "w") as handle:
         handle.write(f"* Controller held in {args.mode} mode, written by scripts/ctrl_state.py\n")
         handle.write("* 1 kOhm onto each storage node makes the held state the only operating point.\n")

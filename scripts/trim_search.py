@@ -24,6 +24,7 @@ SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set ngbehavior=hsa
+set skywaterpdk
 """
 
 

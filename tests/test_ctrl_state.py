@@ -86,6 +86,36 @@ def test_switching_a_trim_bit_fails():
         ctrl_state.holds(CASE, "controller", "xdut.xctrl", "normal", "vin", ("trim_2",))
 
 
+def test_initial_conditions_follow_mode_code_and_strap():
+    print("offset mode started from .ic: offset node low (inverted), loop node high, trim from the parameter")
+    lines = ctrl_state.initial_conditions(CASE, "controller", "xdut.xctrl", "offset")
+    assert ".ic v(xdut.xctrl.xc0.store_a)={vdd*(1 - 1)}" in lines
+    assert ".ic v(xdut.xctrl.xc1.store_b)={vdd*(1 - 0)}" in lines
+    assert ".ic v(xdut.xctrl.xc9.store_l)={vdd*(1 - ref_int)}" in lines
+    trim5 = [line for line in lines if "xc8.store_s" in line]
+    assert trim5 == [".ic v(xdut.xctrl.xc8.store_s)={vdd*((floor(trim/32) - 2*floor(trim/64)))}"]
+    for code in (45, 18):
+        read = 0
+        for bit, instance in enumerate(["xc3", "xc4", "xc5", "xc6", "xc7", "xc8"]):
+            line = next(line for line in lines if f".{instance}." in line)
+            level = eval(line.split("=", 1)[1].strip("{}"), {"floor": math.floor}, {"vdd": 1, "trim": code})
+            read += int(level if instance == "xc8" else 1 - level) << bit
+        assert read == code
+
+
+def test_initial_conditions_refuse_a_missing_enable():
+    print("a netlist whose offset flip-flop drives another net")
+    with pytest.raises(NetlistError, match="offset_en"):
+        ctrl_state.initial_conditions(CASE.replace("offset_en", "other_en"), "controller", "xdut.xctrl", "offset")
+
+
+def test_initial_conditions_refuse_a_switch(tmp_path):
+    spice = tmp_path / "controller.spice"
+    spice.write_text(CASE)
+    assert ctrl_state.main(["--spice", str(spice), "--top", "controller", "--prefix", "xdut.xctrl", "--mode",
+                            "normal", "--ic", "--switch", "offset_en", "-o", str(tmp_path / "out.spice")]) == 1
+
+
 def test_reference_latch_follows_the_strap():
     print("ref_sel latch held from ref_int through its loop node")
     lines = ctrl_state.holds(CASE, "controller", "xdut.xctrl", "normal", "vin")

@@ -1012,7 +1012,7 @@ C {lab_pin.sym} 4820 -1200 0 1 {name=l_mrd2n_b lab=vss}
 T {Power-down while the vref pin is selected: ref_sel low holds vgp at vin, so every mirror, the amplifier and the start-up are off, and the unused reference draws only leakage} 3160 -1500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -1360 0 0 {name=MOFFP
 W=0.42
-L=0.15
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -1023,7 +1023,7 @@ C {lab_pin.sym} 3220 -1330 0 1 {name=lpd0 lab=vgp}
 C {lab_pin.sym} 3180 -1360 0 0 {name=lpd1 lab=ref_sel}
 C {lab_pin.sym} 3220 -1390 0 1 {name=lpd2 lab=vin}
 C {lab_pin.sym} 3220 -1360 0 1 {name=lpd3 lab=vin}
-T {Minimum size: it only holds vgp, which nothing pulls down while kick is clamped} 3160 -1300 0 0 0.25 0.25 {}
+T {W=0.42, L=1: it only holds vgp, which nothing pulls down while kick is clamped. At L=0.15 it leaked 3 nA into vgp at ff, 100 C and moved the trimmed vout by about 4 mV} 3160 -1300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -1160 0 0 {name=MOFFN
 W=0.42
 L=0.15
@@ -1065,3 +1065,17 @@ C {lab_pin.sym} 3420 -1160 0 0 {name=lpd13 lab=ref_sel}
 C {lab_pin.sym} 3460 -1130 0 1 {name=lpd14 lab=vss}
 C {lab_pin.sym} 3460 -1160 0 1 {name=lpd15 lab=vss}
 T {Inverter for the clamp, minimum size} 3400 -1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -960 0 0 {name=MOFFR
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -990 0 1 {name=lpd20 lab=up}
+C {lab_pin.sym} 3180 -960 0 0 {name=lpd21 lab=ref_sel_n}
+C {lab_pin.sym} 3220 -930 0 1 {name=lpd22 lab=vss}
+C {lab_pin.sym} 3220 -960 0 1 {name=lpd23 lab=vss}
+T {Clears the ready delay while powered down, so ready is low whenever the reference is off. L=1 for pA of leakage against the 50 nA that charges it} 3160 -900 0 0 0.25 0.25 {}
