@@ -132,29 +132,34 @@ def storage_elements(cells, top):
     return elements
 
 
+def storage_paths(text, top, prefix):
+    """(instance, node path, Q net, inverted, trim bit or None) of every storage element of `top`."""
+    cells = parse_cells(text)
+    if top not in cells:
+        raise NetlistError(f"subcircuit {top} not found")
+    for instance, output, node, inverted in storage_elements(cells, top):
+        trim = TRIM_OUTPUT.match(output)
+        bit = int(trim.group(1)) if trim and int(trim.group(1)) < TRIM_BITS else None
+        yield instance, f"{prefix}.{instance.lower()}.{node.lower()}", output, inverted, bit
+
+
 def holds(text, top, prefix, mode, supply, switched=()):
     """Lines that hold every flip-flop and latch of `top` in `mode`.
 
     An output in `switched` follows node OUTPUT_on (0 or 1) of the deck instead, so that one run can
     change the mode by alter between operating points and keep its mismatch sample.
     """
-    cells = parse_cells(text)
     unknown = [output for output in switched if output not in MODES["offset"] | MODES["loop"] | MODES["leakage"]]
     if unknown:
         raise NetlistError(f"only the mode enables can be switched, not {', '.join(unknown)}")
-    if top not in cells:
-        raise NetlistError(f"subcircuit {top} not found")
     wanted = MODES[mode]
     sources = []
     resistors = []
     seen = []
-    for instance, output, node, inverted in storage_elements(cells, top):
-        path = f"{prefix}.{instance.lower()}.{node.lower()}"
-        trim = TRIM_OUTPUT.match(output)
-        if trim and int(trim.group(1)) < TRIM_BITS:
+    for instance, path, output, inverted, bit in storage_paths(text, top, prefix):
+        if bit is not None:
             # Follow the supply with the bit of the code on node trim_code, which a deck can sweep or
             # alter without a reset
-            bit = int(trim.group(1))
             target = f"trim_hold{bit}"
             sources.append(f"Btrim_hold{bit} {target} 0 v=v({supply})*{gain(trim_bit(bit), inverted)}")
         elif output in switched:
@@ -192,17 +197,11 @@ def initial_conditions(text, top, prefix, mode, supply="vdd"):
     The levels are expressions of the deck's parameters: `supply` for the supply, trim for the code
     and ref_int for the strap.
     """
-    cells = parse_cells(text)
-    if top not in cells:
-        raise NetlistError(f"subcircuit {top} not found")
     wanted = MODES[mode]
     lines = []
     seen = []
-    for instance, output, node, inverted in storage_elements(cells, top):
-        path = f"{prefix}.{instance.lower()}.{node.lower()}"
-        trim = TRIM_OUTPUT.match(output)
-        if trim and int(trim.group(1)) < TRIM_BITS:
-            bit = int(trim.group(1))
+    for _, path, output, inverted, bit in storage_paths(text, top, prefix):
+        if bit is not None:
             level = f"(floor(trim/{2 ** bit}) - 2*floor(trim/{2 ** (bit + 1)}))"
         elif output == REFERENCE_OUTPUT:
             level = "ref_int"
