@@ -32,7 +32,7 @@ set num_threads=1
 save vout atest vref pg vin xdut.g1 xdut.offset_en xdut.loop_en xdut.leak_en xdut.por_n
 * Cap the step at 5 ns as well: a 7 ns step in a quiet stretch of offset mode flipped the
 * controller's offset flip-flop with no clock edge in one mismatch sample
-tran 10n 10.5u 0 5n
+tran 10n 7.5u 0 5n
 
 * Stop where the controller did not start released in normal mode, as when the initial
 * conditions missed their nodes
@@ -51,14 +51,15 @@ if modes_start gt 0.1
   quit
 end
 
-* Normal-mode offset at g1, then the offset-mode reading on atest
+* Normal-mode offset at g1, then the offset-mode reading on atest from 3.5 us after the key's last
+* edge: at ss_cold atest settles within 2 uV of its final level 2.5 us after that edge
 meas tran g1_normal avg v(xdut.g1) from=0.1u to=0.45u
 meas tran vref_normal avg v(vref) from=0.1u to=0.45u
-meas tran atest_offset avg v(atest) from=8.5u to=10.5u
-meas tran vref_offset avg v(vref) from=8.5u to=10.5u
+meas tran atest_offset avg v(atest) from=5.5u to=7.5u
+meas tran vref_offset avg v(vref) from=5.5u to=7.5u
 let normal_offset = g1_normal - vref_normal
 let reading = atest_offset - vref_offset
-meas tran offset_enable find v(xdut.offset_en) at=10.5u
+meas tran offset_enable find v(xdut.offset_en) at=7.5u
 if offset_enable lt 0.9
   echo "offset: the key did not enter offset mode"
   quit 1
@@ -67,8 +68,8 @@ let error = 1000 * abs(reading - normal_offset)
 echo "error = $&error"
 
 * Power good must drop with vout near vref
-meas tran pg_level avg v(pg) from=8.5u to=10.5u
-meas tran vin_level avg v(vin) from=8.5u to=10.5u
+meas tran pg_level avg v(pg) from=5.5u to=7.5u
+meas tran vin_level avg v(vin) from=5.5u to=7.5u
 let pg_low = pg_level lt 0.5 * vin_level
 echo "pg_low = $&pg_low"
 .endc

@@ -848,13 +848,16 @@ The whole regulator's benches ran three to ten times longer
    Not done: ngspice's ``bypass`` option saved 4% and moved the undershoot by 0.5 mV, and was left out. The reference's resistor units cost about 5 s of every run's set-up, and fewer, longer units would change the heads' share of each resistor and the reference's temperature coefficient, so they stay.
 
 The unused reference drew 3.8 uA
-   With ``ref_int`` low the reference ran all the same, and the quiescent current at tt read 51.75 uA (a run of ``signoff run signoff/gruldo.toml`` stopped after its first benches) where the macro without the reference drew 48.0 uA. ``ref_sel`` low now holds the mirror gates at ``vin`` through a pfet, clamps the start-up's kick node to ground through a minimum nfet behind an inverter, so the start-up cannot pull the gates down, and clears the ready delay through another nfet, so ``ready`` is low whenever the reference is off. The quiescent current reads 48.19 uA with ``ref_int`` low and 51.74 uA with it high (``signoff sim signoff/gruldo.toml iq --corner tt --samples 0``, analog macro extracted, reference from its schematic). The five devices are in the schematic and not yet drawn.
+   With ``ref_int`` low the reference ran all the same, and the quiescent current at tt read 51.75 uA (a run of ``signoff run signoff/gruldo.toml`` stopped after its first benches) where the macro without the reference drew 48.0 uA. ``ref_sel`` low now holds the mirror gates at ``vin`` through a pfet, clamps the start-up's kick node to ground through a minimum nfet behind an inverter, so the start-up cannot pull the gates down. The quiescent current reads 48.19 uA with ``ref_int`` low and 51.74 uA with it high (``signoff sim signoff/gruldo.toml iq --corner tt --samples 0``, analog macro extracted, reference from its schematic). The four devices are in the schematic and not yet drawn.
 
 The power-down pfet leaked into the mirror gates
-   In CI's first run with the power-down, the trimmed output at ff_hot, 100 C and 5 mA read 1.1879 V at mean less 3 sigma, against 1.188 V, where it had read 7.5 mV from 1.200 V before. The pfet was W=0.42, L=0.15, which leaks about 3 nA at ff and 100 C with its gate at its source (a one-off ngspice run of the device alone), and that current into the high-impedance mirror gates moved the reference. At L=1 the same device leaks about 1 pA, and the four trimmed rows at ff_hot read 5.9 to 8.2 mV from 1.200 V again (``signoff sim signoff/gruldo.toml trim --corner ff_hot``, before the ready clear below was added). The ready clear is an nfet of L=1 for the same reason.
+   In CI's first run with the power-down, the trimmed output at ff_hot, 100 C and 5 mA read 1.1879 V at mean less 3 sigma, against 1.188 V, where it had read 7.5 mV from 1.200 V before. The pfet was W=0.42, L=0.15, which leaks about 3 nA at ff and 100 C with its gate at its source (a one-off ngspice run of the device alone), and that current into the high-impedance mirror gates moved the reference. At L=1 the same device leaks about 1 pA, and the four trimmed rows at ff_hot read 5.9 to 8.2 mV from 1.200 V again (``signoff sim signoff/gruldo.toml trim --corner ff_hot``).
+
+A ready clear made the reference's operating points ambiguous
+   An nfet of W=0.42, L=1 from the ready delay's node ``up`` to ground, on while the reference is off, was added so that ``ready`` would be low whenever the reference is off. In CI's next run, with the reference on, the trim steps at ss_cold read -1069 and +1050 mV, and four trim searches at ss_cold fell back to a transient operating point and were refused. In the DC sweep of the code, ``up`` sat at 0.07 to 0.28 V in place of 1.62 V at codes 23, 30, 33, 36 and 48, so ``ready`` was low and the selector passed the open pin. ``up`` is charged only by about 50 nA, and with the clear's junction on it the solver found it low at some points. Without the nfet the same sweep reads steps of 3.179 to 3.182 mV, so it was taken out. ``ready`` of a powered-down reference is therefore not defined, which matters only if ``ref_sel`` flips on its own (below).
 
 The strap latch flipped as the power-on reset released
-   In the same run the offset bench by key did not enter offset mode at ff_low_supply. ``ref_sel`` rose from 0 to 1 in the step in which ``por_n`` released the latch, with ``ref_int`` held at 0, and the unused reference's ``ready``, left high from the operating point, let the selector pass its dead output, so ``vout`` fell to 1.084 V and ``pg`` dropped. The same deck with Gear integration keeps ``ref_sel`` at 0 and ``vout`` at 1.2 V, so this was the trapezoidal ringing at the reset release that flipped the mode flip-flops before. Two things changed. The ready delay is now cleared while the reference is off, as above, so such a flip can no longer switch to a dead reference. And ``offset_key`` starts with the power-on delay charged and the controller set to normal mode by initial conditions on its storage nodes (``build/ctrl/start_normal.spice``, written by ``scripts/ctrl_state.py --ic``), so no reset release falls inside its transient, and it shifts the key from 0.5 us in place of 10 us. It stops if the reset is not released or a test mode is set at the start. It reads 0.1676 mV at tt and 0.1411 mV at ff_low_supply. With steps of up to 20 ns in place of 5 ns, it again did not enter offset mode, at tt and at ff_low_supply, so the 5 ns cap stays, and the run takes about as long as before because the clocked stretch and offset mode set the step. The other transient benches still start from a discharged power-on delay, as the start-up and the tester's sequence do on silicon.
+   In CI's first run with the power-down, the offset bench by key did not enter offset mode at ff_low_supply. ``ref_sel`` rose from 0 to 1 in the step in which ``por_n`` released the latch, with ``ref_int`` held at 0, and the unused reference's ``ready``, left high from the operating point, let the selector pass its dead output, so ``vout`` fell to 1.084 V and ``pg`` dropped. The same deck with Gear integration keeps ``ref_sel`` at 0 and ``vout`` at 1.2 V, so this was the trapezoidal ringing at the reset release that flipped the mode flip-flops before. ``offset_key`` now starts with the power-on delay charged and the controller set to normal mode by initial conditions on its storage nodes (``build/ctrl/start_normal.spice``, written by ``scripts/ctrl_state.py --ic``), so no reset release falls inside its transient, and it shifts the key from 0.5 us in place of 10 us and reads offset mode from 5.5 to 7.5 us, where at ss_cold ``atest`` has been within 2 uV of its final level since 4.5 us. It stops if the reset is not released or a test mode is set at the start. It reads 0.1676 mV at tt and 0.1411 mV at ff_low_supply. With steps of up to 20 ns in place of 5 ns, it again did not enter offset mode, at tt and at ff_low_supply, so the 5 ns cap stays, and the clocked stretch and offset mode set the step, so the time saved is that of the shorter run. The other transient benches still start from a discharged power-on delay, as the start-up and the tester's sequence do on silicon.
 
 The reference is drawn in part
    ``layout/gruldo_ref.tcl`` places the 7 by 7 pnp array (the unit at the centre, the 24 around it, a ring of 24 dummies), two rows of 147 L=24 resistor units with R1, R2A, R2B and R3 spread evenly and mirrored about each row's centre with end dummies, the trim string with its 64 tap switches, and the branch current sources in two columns ``D A B O O B A D`` and ``D O A B S B A O``. The cell is DRC clean in KLayout and in Magic's full rules. The amplifier, cascodes, decoder, tap tree, start-up, ready and selector devices, the n-well ties and the ports are not drawn yet, so LVS, extraction and the reference's own row stay open in ``signoff/pending``. The dummies are in the schematic too (``QD``, ``RD``, ``RDT``, ``MPD``), each with every terminal on one rail.

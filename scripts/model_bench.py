@@ -17,6 +17,7 @@ SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set ngbehavior=hsa
+set skywaterpdk
 """
 STEP_TIME = 1e-6
 PASS_GATE_STEP = 0.025

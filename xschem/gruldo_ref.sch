@@ -1065,17 +1065,3 @@ C {lab_pin.sym} 3420 -1160 0 0 {name=lpd13 lab=ref_sel}
 C {lab_pin.sym} 3460 -1130 0 1 {name=lpd14 lab=vss}
 C {lab_pin.sym} 3460 -1160 0 1 {name=lpd15 lab=vss}
 T {Inverter for the clamp, minimum size} 3400 -1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 -960 0 0 {name=MOFFR
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3220 -990 0 1 {name=lpd20 lab=up}
-C {lab_pin.sym} 3180 -960 0 0 {name=lpd21 lab=ref_sel_n}
-C {lab_pin.sym} 3220 -930 0 1 {name=lpd22 lab=vss}
-C {lab_pin.sym} 3220 -960 0 1 {name=lpd23 lab=vss}
-T {Clears the ready delay while powered down, so ready is low whenever the reference is off. L=1 for pA of leakage against the 50 nA that charges it} 3160 -900 0 0 0.25 0.25 {}

@@ -22,7 +22,7 @@ Gruldo is a capacitor-less low-dropout regulator hard macro for the always-on do
 
 The bias, error amplifier and test switches form the drawn core, and the pass device, the feedback ladder and the power-good comparator are drawn cells of their own. `gruldo_analog` places and joins the four. The test controller is synthesised to sky130_fd_sc_hd cells and simulated from their SPICE, and it is not drawn into the macro yet.
 
-An on-chip 0.600 V reference, `gruldo_ref`, can stand in for the `vref` pin. It is a current-mode bandgap on the kit's vertical pnp with a 6-bit trim of 3.2 mV a code at `vout`. The strap pin `ref_int` chooses it at reset, and a trim command on the serial interface loads its code. The macro places it beside `gruldo_analog` and simulates it from its schematic, because it is drawn only in part so far.
+An on-chip 0.600 V reference, `gruldo_ref`, can stand in for the `vref` pin. It is a current-mode bandgap on the kit's vertical pnp with a 6-bit trim of 3.2 mV a code at `vout`. The strap pin `ref_int` chooses it at reset, and a trim command on the serial interface loads its code. With the strap low the reference is powered down. The macro places it beside `gruldo_analog` and simulates it from its schematic, because it is drawn only in part so far.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -130,6 +130,7 @@ These runs are kept outside CI, or repeat a part of it, and their results are in
 | `make core-plot`, `make analog-plot` | the pictures of the drawn core and of the analog macro in `doc/` |
 | `make model-plot` | the model bench at tt, with `vout` and the gate on the load step, model against transistors, in `doc/step_model_tt.png` |
 | `make startup-plot`, `make loop-plot`, `make psrr-plot` | start-up, loop gain at 50 uA and 5 mA, and supply rejection at tt on the extracted analog macro, plotted in `doc/` |
+| `make trim-plot` | the trim search with `vout` read from -20 to 100 C at the mid code and the chosen code, ten samples at tt, plotted in `doc/trim_tt.png` |
 | `make datasheet` | fills the tables of `doc/datasheet.rst` from `build/signoff` after a sign-off run of every configuration |
 | `make ctrl-bench`, `make ctrl-reset` | the controller's testbench and reset test in Icarus, on the RTL and on the synthesised netlist |
 | `make ctrl-flow` | the stock OpenROAD flow on the controller at the slow and fast corners with a 5% derate, in `build/ctrl/flow` |
