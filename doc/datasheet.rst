@@ -223,20 +223,20 @@ controller logic                                           Icarus runs of the co
    * - Phase margin of the regulator loop, 50 uA and 5 mA (``phase_margin``)
      - at least 45
      - deg
-     - 71.77
-     - 76.56
-     - 66.12
-     - 73.17
+     - 71.64
+     - 76.48
+     - 66.06
+     - 73.10
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
    * - Undershoot, 50 uA to 5 mA load step with 100 ns edges (``undershoot``)
      - at most 150
      - mV
-     - 98.38
-     - 87.92
-     - 121.0
-     - 126.7
+     - 100.2
+     - 87.12
+     - 117.4
+     - 125.0
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
@@ -244,7 +244,7 @@ controller logic                                           Icarus runs of the co
      - at most 12
      - mV
      - 
-     - 1.327
+     - 1.331
      - 
      - 
      - met
@@ -253,17 +253,17 @@ controller logic                                           Icarus runs of the co
    * - Supply rejection at 10 kHz, 5 mA (``psrr_10k``)
      - at least 40
      - dB
-     - 48.54
-     - 44.54
-     - 49.59
-     - 47.11
+     - 48.53
+     - 44.53
+     - 49.58
+     - 47.10
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
    * - Quiescent current less load, VIN 1.8 V, 27 C, 50 uA load (``quiescent``)
      - at most 60
      - uA
-     - 47.98
+     - 48.23
      - 
      - 
      - 
@@ -273,7 +273,7 @@ controller logic                                           Icarus runs of the co
    * - Offset-mode reading less the amplifier offset in normal operation, magnitude (``offset_mode``)
      - at most 1
      - mV
-     - 0.1706
+     - 0.1778
      - 
      - 
      - 
@@ -295,28 +295,28 @@ controller logic                                           Icarus runs of the co
      - mV
      - 3.207
      - 4.344
-     - 2.552
-     - 3.436
+     - 2.553
+     - 3.437
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
    * - Bias current within 10% of its final value, from the start of a 10 us supply ramp (``bias_startup``)
      - at most 20
      - us
-     - 11.68
-     - 15.84
+     - 11.69
+     - 15.89
      - 11.09
-     - 11.26
+     - 11.29
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
    * - Output within 24 mV of 1.200 V with power-good high, from the start of a 10 us supply ramp (``regulator_startup``)
      - at most 50
      - us
-     - 16.41
-     - 22.38
-     - 14.93
-     - 16.83
+     - 16.42
+     - 22.42
+     - 14.92
+     - 16.86
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
@@ -353,7 +353,7 @@ controller logic                                           Icarus runs of the co
    * - Worst setup slack, slow and fast corners, 5% derate (``flow_setup``)
      - at least 0
      - ns
-     - 9.073
+     - 8.490
      - 
      - 
      - 
@@ -363,7 +363,7 @@ controller logic                                           Icarus runs of the co
    * - Worst hold slack, slow and fast corners, 5% derate (``flow_hold``)
      - at least 0
      - ns
-     - 0.1585
+     - 0.1650
      - 
      - 
      - 
@@ -383,10 +383,10 @@ controller logic                                           Icarus runs of the co
    * - Supply rejection at 1 MHz, 5 mA (``psrr_1m``, stretch)
      - at least 20
      - dB
-     - 21.53
-     - 19.73
-     - 22.73
-     - 19.18
+     - 21.42
+     - 19.63
+     - 22.60
+     - 19.09
      - missed
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
@@ -433,30 +433,30 @@ controller logic                                           Icarus runs of the co
    * - Overshoot, 5 mA to 50 uA load step with 100 ns edges, above the level before the step, no more than the undershoot's 150 mV (``overshoot``)
      - at most 150
      - mV
-     - 91.09
-     - 87.43
-     - 102.9
-     - 114.7
+     - 89.54
+     - 86.12
+     - 102.1
+     - 113.9
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
    * - Time from the start of each load step's edge until vout stays within 2 mV of the level the step ends at (``step_settling``)
      - at most 5
      - us
-     - 0.6003
-     - 0.6273
-     - 0.4076
-     - 0.5841
+     - 0.6101
+     - 0.6615
+     - 0.4166
+     - 0.6033
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
-   * - Offset-mode reading less the normal-mode offset at every corner, nominal devices, magnitude (``offset_mode_corners``)
+   * - Offset-mode reading less the normal-mode offset at every corner, nominal devices, the mode entered by key, magnitude (``offset_mode_corners``)
      - at most 1
      - mV
-     - 0.1616
-     - 0.3602
-     - 0.3418
-     - 0.1347
+     - 0.1675
+     - 0.3609
+     - 0.3558
+     - 0.1410
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
@@ -473,7 +473,7 @@ controller logic                                           Icarus runs of the co
    * - Offset mode entered by key, atest less vout, within the 1 mV of the offset-mode reading, magnitude (``sequence_offset_atest``)
      - at most 1
      - mV
-     - 0.1086
+     - 0.1085
      - 
      - 
      - 
@@ -483,7 +483,7 @@ controller logic                                           Icarus runs of the co
    * - Loop-gain mode entered by key, g1 less atest, within the 1 mV of the offset-mode reading, magnitude (``sequence_loop_g1``)
      - at most 1
      - mV
-     - 0.0008189
+     - 0.0008611
      - 
      - 
      - 
@@ -554,6 +554,166 @@ controller logic                                           Icarus runs of the co
      - at most 1
      - mV
      - 0.06000
+     - 
+     - 
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Internal reference trimmed once at 27 C and 50 uA, vout at -20 C and 50 uA, mean and 3 sigma (``trimmed_cold_50u``)
+     - 1.188 to 1.212
+     - V
+     - 1.192 to 1.202
+     - 1.192 to 1.201
+     - 1.193 to 1.201
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Internal reference trimmed once at 27 C and 50 uA, vout at -20 C and 5 mA, mean and 3 sigma (``trimmed_cold_5m``)
+     - 1.188 to 1.212
+     - V
+     - 1.191 to 1.201
+     - 1.191 to 1.200
+     - 1.192 to 1.200
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Internal reference trimmed once at 27 C and 50 uA, vout at 100 C and 50 uA, mean and 3 sigma (``trimmed_hot_50u``)
+     - 1.188 to 1.212
+     - V
+     - 1.196 to 1.203
+     - 1.194 to 1.204
+     - 1.198 to 1.206
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Internal reference trimmed once at 27 C and 50 uA, vout at 100 C and 5 mA, mean and 3 sigma (``trimmed_hot_5m``)
+     - 1.188 to 1.212
+     - V
+     - 1.193 to 1.201
+     - 1.192 to 1.203
+     - 1.193 to 1.201
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Internal reference at the mid code, vout at 27 C and 50 uA, mean and 3 sigma, printed against the 24 mV window (``untrimmed_ref``, stretch)
+     - 1.176 to 1.224
+     - V
+     - 1.165 to 1.240
+     - 1.162 to 1.244
+     - 1.167 to 1.237
+     - 
+     - missed
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Trim search ending on an end code (0 or 63), every sample (``trim_code_in_range``)
+     - at most 0
+     - 
+     - 0
+     - 0
+     - 0
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Smallest step of vout between neighbouring codes, every code, in the direction of the whole range, internal reference (``trim_step_min``)
+     - at least 1
+     - mV
+     - 3.175
+     - 3.179
+     - 3.121
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Largest step of vout between neighbouring codes, every code, internal reference (``trim_step_max``)
+     - at most 5
+     - mV
+     - 3.178
+     - 3.182
+     - 3.141
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Supply rejection at 10 kHz, 5 mA, internal reference at the mid code (``psrr_10k_ref``)
+     - at least 40
+     - dB
+     - 49.41
+     - 45.43
+     - 50.51
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - vout within 24 mV of 1.200 V with power good high from the start of a 10 us supply ramp, internal reference at the mid code that reset loads, vref pin open (``startup_ref``)
+     - at most 50
+     - us
+     - 28.22
+     - 30.46
+     - 28.82
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Power good never high with vout below 1.00 V during start-up on the internal reference (``startup_ref_pg_gated``)
+     - at most 0
+     - 
+     - 0
+     - 0
+     - 0
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Quiescent current less load, VIN 1.8 V, 27 C, 50 uA load, internal reference (``quiescent_ref``)
+     - at most 60
+     - uA
+     - 51.73
+     - 
+     - 
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - vout before less after a trim command by key from the mid code to code 31, one step down (``trim_key_step``)
+     - 1 to 5
+     - mV
+     - 3.143
+     - 
+     - 
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - vout beyond the band between its levels before and after a trim command by key, every bit of the code flipping (``trim_key_glitch``)
+     - at most 10
+     - mV
+     - 1.975
+     - 
+     - 
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Code 31 held by the controller after the trim command, with the internal reference selected, power good high and no test mode (``trim_key_loaded``)
+     - at least 1
+     - 
+     - 1
+     - 
+     - 
+     - 
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Power good high after a trim command by key on the internal reference (``trim_key_pg``)
+     - at least 1
+     - 
+     - 1
      - 
      - 
      - 
@@ -662,14 +822,20 @@ controller logic                                           Icarus runs of the co
      - Reason
    * - ``psrr_1m``
      - at least 20 dB
-     - 22.73 dB at ff_hot
-     - 19.18 dB at ff_low_supply
+     - 22.60 dB at ff_hot
+     - 19.09 dB at ff_low_supply
      - missed
      - stretch row, which gates nothing
    * - ``model_undershoot``
      - at most 80 mV
      - 95.07 mV at ss_cold
      - 130.9 mV at ff_low_supply
+     - missed
+     - stretch row, which gates nothing
+   * - ``untrimmed_ref``
+     - 1.176 to 1.224 V
+     - 1.167 V at ff_hot, 3sigma of 30 samples
+     - 1.244 V at ss_cold, 3sigma of 30 samples
      - missed
      - stretch row, which gates nothing
    * - ``pass_full_load``
@@ -681,7 +847,7 @@ controller logic                                           Icarus runs of the co
 
 .. datasheet-tables-end
 
-Two stretch rows are missed, and neither gates sign-off. Supply rejection at 1 MHz falls just short of 20 dB at ss_cold and ff_low_supply. At 1 MHz the loop gain is near unity (the loop crosses over at 1.3 to 2.0 MHz at 5 mA), so little of the loop's rejection is left there, and no circuit change was made for this row. The model's undershoot is above 80 mV at every corner because the model follows the transistors, which stay within the 150 mV row.
+Three stretch rows are missed, and none gates sign-off. Supply rejection at 1 MHz falls just short of 20 dB at ss_cold and ff_low_supply. At 1 MHz the loop gain is near unity (the loop crosses over at 1.3 to 2.0 MHz at 5 mA), so little of the loop's rejection is left there, and no circuit change was made for this row. The model's undershoot is above 80 mV at every corner because the model follows the transistors, which stay within the 150 mV row. The internal reference's untrimmed output is printed against the 24 mV window that the ``vref`` pin is held to, and one trim at 27 C brings every sample within 12 mV (rows ``trimmed_*``).
 
 Plots
 -----

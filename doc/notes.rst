@@ -845,6 +845,10 @@ The whole regulator's benches ran three to ten times longer
    - The 30 mismatch samples of the locked offset row come from two operating points of one run (bench ``offset``): the controller is held in normal mode with its offset flip-flop following a node of the deck, which ``alter`` switches between the two. The bench stops if a test mode is set in the normal point, if offset mode is not set in the second, or if ``vout`` does not sit where each mode puts it. A sample takes about 20 s in place of 250 to 370 s, and the nominal reading at tt is 0.1676 mV against 0.1615 mV by key. The entry by key, the settling and ``pg`` in offset mode stay at every corner in the bench ``offset_key``, which is the former offset bench.
    - In some samples the offset-mode operating point fell through dynamic and true gmin stepping to source stepping and ran for more than 4 minutes. A shunt of 1 TOhm from every node to ground (``.options rshunt=1e12``) lets it converge by dynamic gmin stepping in 23 s, and 10 GOhm moved the reading by 0.2 uV. In the dc bench the same shunt took about a fifth off the run at tt and moved ``vout`` by 10 uV. In the trim search it saved no time and moved one sample's chosen code, so the search has none.
 
+   - Every bench of the whole regulator sets ``set skywaterpdk`` (``[spice] init`` of ``signoff/gruldo.toml``, and the start-up files of the trim search and the model bench), ngspice's setting for the kit's model files, which skips checks while the netlist is expanded (a tenth off a dc run at tt, with the same ``vout``), and the dc bench goes to gmin stepping at once (``noopiter``), because its operating point never converges by plain Newton steps, which saves another tenth with the same ``vout``. The same option in the trim search saved nothing and changed one sample's reading at 100 C by about 1 mV, so the search has none.
+
+   CI on a clean clone with an empty HOME on 8 cores, ``time bash .ci/run``: the first run with these fixes took 2021 s with 215.6 minutes of CPU (user and sys) and failed two rows, which the entries below mend. The next took 1711 s and 190.2 minutes and failed the trim rows at ss_cold (A ready clear, below). The one after took 1706 s and 189.2 minutes with SIGNOFF PASS for the whole regulator; in it the dc bench took 2,737 s of CPU for its 180 runs, the trim search 1,839 s for its 90, ``offset_key`` 1,225 s, the tester's sequence 606 s, start-up 519 s, the offset samples 518 s and the step bench 468 s. A dc run takes about 10 s alone and 15.2 s with seven others beside it, so CI now runs at most six simulations at a time. That run took 2194 s with 181.3 minutes of CPU and SIGNOFF PASS for the whole regulator: 8 minutes of CPU less, 8 minutes of wall time more, and still 1.3 minutes over the 180 of CPU, which stays open in ``signoff/pending``.
+
    Not done: ngspice's ``bypass`` option saved 4% and moved the undershoot by 0.5 mV, and was left out. The reference's resistor units cost about 5 s of every run's set-up, and fewer, longer units would change the heads' share of each resistor and the reference's temperature coefficient, so they stay.
 
 The unused reference drew 3.8 uA

@@ -46,37 +46,48 @@ Every figure below comes from the run `signoff run signoff/gruldo.toml` of CI, w
 | Row | Limit | tt | ss_cold | ff_hot | ff_low_supply |
 |---|---|---|---|---|---|
 | Output, mean minus and plus 3 sigma of 30 samples, worst load (V) | 1.176 to 1.224 | 1.181 to 1.213 | 1.179 to 1.211 | 1.182 to 1.217 | |
-| Phase margin, loop bench, 50 uA / 5 mA (deg) | at least 45 | 71.8 / 86.1 | 76.6 / 87.0 | 66.1 / 84.5 | 73.2 / 87.4 |
-| Undershoot, 50 uA to 5 mA in 100 ns (mV) | at most 150 | 98.4 | 87.9 | 121.0 | 126.7 |
-| Overshoot, 5 mA to 50 uA in 100 ns (mV), own row | at most 150 | 91.1 | 87.4 | 102.9 | 114.7 |
-| Settling within 2 mV after a step (us), own row | at most 5 | 0.60 | 0.63 | 0.41 | 0.58 |
+| Phase margin, loop bench, 50 uA / 5 mA (deg) | at least 45 | 71.6 / 86.1 | 76.5 / 86.8 | 66.1 / 84.3 | 73.1 / 87.4 |
+| Undershoot, 50 uA to 5 mA in 100 ns (mV) | at most 150 | 100.2 | 87.1 | 117.4 | 125.0 |
+| Overshoot, 5 mA to 50 uA in 100 ns (mV), own row | at most 150 | 89.5 | 86.1 | 102.1 | 113.9 |
+| Settling within 2 mV after a step (us), own row | at most 5 | 0.61 | 0.66 | 0.42 | 0.60 |
 | Line, 1.98 V to 1.62 V at 5 mA (mV) | at most 12 | | 1.3 | | |
 | Supply rejection at 10 kHz, 5 mA (dB) | at least 40 | 48.5 | 44.5 | 49.6 | 47.1 |
-| Supply rejection at 1 MHz, 5 mA (dB), stretch | at least 20 | 21.5 | 19.7 | 22.7 | 19.2 |
-| Quiescent current, 50 uA load (uA) | at most 60 | 48.0 | | | |
-| Offset-mode reading less normal offset, 30 samples (mV) | at most 1 | 0.17 | | | |
-| Offset-mode reading less normal offset, nominal (mV) | at most 1 | 0.16 | 0.36 | 0.34 | 0.13 |
+| Supply rejection at 1 MHz, 5 mA (dB), stretch | at least 20 | 21.4 | 19.6 | 22.6 | 19.1 |
+| Quiescent current, 50 uA load (uA) | at most 60 | 48.2 | | | |
+| Offset-mode reading less normal offset, 30 samples, two operating points each (mV) | at most 1 | 0.18 | | | |
+| Offset-mode reading less normal offset, nominal, by key (mV) | at most 1 | 0.17 | 0.36 | 0.36 | 0.14 |
 | Settled error stepping loads (mV) | at most 24 | 3.2 | 4.3 | 2.6 | 3.4 |
-| Bias ready from the start of the ramp (us) | at most 20 | 11.7 | 15.8 | 11.1 | 11.3 |
-| Regulator ready from the start of the ramp (us) | at most 50 | 16.4 | 22.4 | 14.9 | 16.8 |
+| Bias ready from the start of the ramp (us) | at most 20 | 11.7 | 15.9 | 11.1 | 11.3 |
+| Regulator ready from the start of the ramp (us) | at most 50 | 16.4 | 22.4 | 14.9 | 16.9 |
 | Output shift with the core's drawn sa and sb, 50 uA / 5 mA (mV), own row | at most 1 | 0.07 / 0.06 | | | |
 | Undershoot, model / transistors of the model bench (mV) | model at most 80, stretch | 105.6 / 101.5 | 95.1 / 91.1 | 125.9 / 121.9 | 130.9 / 127.4 |
 | Model against transistors on undershoot (%) | at most 20 | 4.0 | 4.3 | 3.2 | 2.7 |
 
-Power good stays high through every step, is never high with `vout` under 1.00 V during start-up, and drops in offset mode, at every corner. Every row of the specification is met at each corner where it holds. The stretch rows are missed where shown and gate nothing. The output error at ss_cold is 20.7 mV, just over the 20 mV design target, and the undershoot at ff_low_supply is 126.7 mV against the 140 mV target. One row of the project's own is open in `signoff/pending`: the pass device's drive with its gate at 0.5 V is 3.95 mA at ss_cold against 5 mA (see below).
+Power good stays high through every step, is never high with `vout` under 1.00 V during start-up, and drops in offset mode, at every corner. Every row of the specification is met at each corner where it holds. The stretch rows are missed where shown and gate nothing. The output error at ss_cold is 20.7 mV, just over the 20 mV design target, and the undershoot at ff_low_supply is 125.0 mV against the 140 mV target. One row of the project's own is open in `signoff/pending`: the pass device's drive with its gate at 0.5 V is 3.95 mA at ss_cold against 5 mA (see below).
 
 | Controller and tester's sequence | Limit | Figure |
 |---|---|---|
-| Testbench failures, RTL and netlist (`ctrl_bench`) | 0 | 0 (101 checks in each view) |
+| Testbench failures, RTL and netlist (`ctrl_bench`) | 0 | 0 (529 checks in each view) |
 | Unknown outputs after reset, RTL and netlist (`ctrl_reset`) | 0 | 0 |
-| Worst setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 9.07 / 0.16 |
+| Worst setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 8.49 / 0.165 |
 | Routing and design-rule violations after the stock flow | 0 | 0 |
-| Offset mode by key, vout less vref / atest less vout (mV) | 12 / 1 | 1.05 / 0.11 |
+| Offset mode by key, vout less vref / atest less vout (mV) | 12 / 1 | 1.04 / 0.11 |
 | Loop-gain mode by key, g1 less atest / g1 apart from the tap (mV) | 1 / at least 12 | 0.001 / 322 |
-| Leakage mode by key, gate below vin / vout at the end (mV) | 150 / 1000 | 37 / 605 |
+| Leakage mode by key, gate below vin / vout at the end (mV) | 150 / 1000 | 37 / 608 |
 | Normal again by key, vout less 1.200 V (mV), pg high | 24, 1 | 1.95, 1 |
 
-These rows come from the same run. The controller's rows come from Icarus and the stock OpenROAD flow, and the sequence rows from the whole regulator at tt, with the analog macro extracted and the controller at transistor level. The datasheet, `doc/datasheet.rst`, lists every figure with its view and the run that made it.
+| Internal reference (`ref_int` high, `vref` pin open), own rows | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Trimmed once at 27 C, `vout` at -20 and 100 C, 50 uA and 5 mA, mean and 3 sigma of 30 samples (V) | 1.188 to 1.212 | 1.1913 to 1.2034 | 1.1914 to 1.2045 | 1.1918 to 1.2059 |
+| Untrimmed at the mid code, 27 C, mean and 3 sigma (V), printed | | 1.1646 to 1.2403 | 1.1623 to 1.2444 | 1.1675 to 1.2368 |
+| Codes chosen, none at an end | 0 at an end | 25 to 42 | 24 to 43 | 25 to 41 |
+| Trim step at `vout`, every code (mV) | 1 to 5 | 3.175 to 3.178 | 3.179 to 3.182 | 3.121 to 3.141 |
+| Supply rejection at 10 kHz, 5 mA (dB) | at least 40 | 49.4 | 45.4 | 50.5 |
+| Start-up on a 10 us ramp to `vout` within 24 mV with `pg` high (us) | at most 50 | 28.2 | 30.5 | 28.8 |
+| Quiescent current, 50 uA load (uA) | at most 60 | 51.7 | | |
+| Trim command by key, step / glitch (mV) | 1 to 5 / at most 10 | 3.14 / 1.98 | | |
+
+These rows come from the same run. The controller's rows come from Icarus and the stock OpenROAD flow, the sequence rows from the whole regulator at tt, with the analog macro extracted and the controller at transistor level, and the internal reference's rows from the whole regulator with the reference from its schematic (the trim search and trim steps hold the code from bench sources, without the controller). The datasheet, `doc/datasheet.rst`, lists every figure with its view and the run that made it.
 
 Each drawn cell passes its own run with no DRC error in the kit's KLayout deck or in Magic's rules and an LVS match, with its own rows on the extracted cell:
 
@@ -118,7 +129,7 @@ To run the tests:
 make test
 ```
 
-`make all` builds the xschem netlists, draws each drawn cell in Magic (`build/layout/CELL`), writes their netlists for LVS and the core's for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml`, `pass.toml`, `ladder.toml`, `pgcomp.toml` and `analog.toml` check each drawn cell alone (DRC, LVS, extraction and its own rows), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted analog macro. `bash .ci/run` does all of this from a clean build, as CI does. Two whole runs of `.ci/run` from a clean clone with an empty HOME took 992 and 1084 s (17 and 18 minutes) on 8 cores, where three runs before the pass device, ladder and comparator were drawn took 1003 to 1362 s. In the 1084 s run signoff reports 857 s for the rows of the whole regulator and 162 s for its three planted faults, and the five configurations of the drawn cells took about 80 s together.
+`make all` builds the xschem netlists, draws each drawn cell in Magic (`build/layout/CELL`), writes their netlists for LVS and the core's for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml`, `pass.toml`, `ladder.toml`, `pgcomp.toml` and `analog.toml` check each drawn cell alone (DRC, LVS, extraction and its own rows), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted analog macro. `bash .ci/run` does all of this from a clean build, as CI does. The last whole run of `.ci/run` from a clean clone with an empty HOME on 8 cores, with at most six simulations at a time, took 2194 s (36.6 minutes) of wall time and 181.3 minutes of CPU (user 176.2 plus sys 5.0 minutes of `time bash .ci/run`). The run before it, with one simulation a core, took 1706 s and 189.2 minutes of CPU. Both are over the 180 minutes of CPU that CI allows, and the 30 minutes that the reference's plan asks for are met only by the faster run, so the time stays open in `signoff/pending` (design notes, The whole regulator's benches ran three to ten times longer). CI's own machine took 2999 s for the landing before the reference returned.
 
 These runs are kept outside CI, or repeat a part of it, and their results are in the design notes:
 
