@@ -94,7 +94,9 @@ Offset      The feedback input is taken from ``vout``, and ``vout`` is      ``vo
 Loop gain   The feedback input is taken from ``atest``, and the ladder      Loop input, which you drive
             tap is moved onto a dummy input, so the loop is open at the
             feedback node.
-Leakage     The pass gate is pulled to ``vin``, so the pass device is off.  High impedance
+Leakage     A switch pulls the pass gate towards ``vin``, so the pass       High impedance
+            device is off. The amplifier still holds the gate slightly
+            below ``vin``.
 ==========  ==============================================================  ========================================
 
 To step to the next mode, you shift the 16-bit key A5C3 (hexadecimal) into ``tdi``, most significant bit first, one bit on each rising edge of ``tck``. Each key advances the mode from normal to offset, loop gain, leakage and back to normal. The key register is cleared after each match, so every step needs the whole key again. A key is accepted from normal mode only while ``pg`` is high, and ``pg`` is synchronised to ``tck``, so ``pg`` must be high for at least two ``tck`` cycles before the last bit of the key. Steps between test modes ignore ``pg``, because ``vout`` is not in regulation in any of them. Asserting ``rst_n`` low returns the controller to normal mode at once.
@@ -103,7 +105,7 @@ The testbench ``offset_key`` shifts the key at 10 MHz, changing ``tdi`` at each 
 
 In loop-gain mode, ``vout`` is set by the level on ``atest``, so drive ``atest`` near 0.600 V before you step into this mode. The return ratio is minus the small-signal voltage of the ladder tap (half of ``vout``) over that of ``atest``. The loop testbench holds ``atest`` at half of ``vout`` at DC through a servo and injects the small signal through a capacitor.
 
-In leakage mode, the current from ``vin`` into ``vout`` is the pass device's leakage, which you measure with ``vout`` held by the tester.
+In leakage mode, the pass device is off, but the tap still drives the amplifier, which holds the pass gate slightly below ``vin`` against the leakage switch (37 mV below it 2.2 us into the mode at tt, extracted, row ``sequence_leak_gate``). The current from ``vin`` into ``vout``, which you measure with ``vout`` held by the tester, is therefore above the device's leakage with its gate at ``vin``, and most so with ``vout`` held low, where the amplifier pulls hardest. A screen set from the device's off-state leakage alone would reject good parts.
 
 The testbench ``mode_sequence`` shifts the key four times at 10 MHz through the controller at transistor level, with the whole regulator at tt on the extracted core, and checks each mode on the way (rows ``sequence_*``). It shows that you should shift the key out of leakage mode within about 2 us, with a 50 uA load, if you want ``vout`` to restart from above 0.6 V. The loop and supply-rejection testbenches hold the controller's flip-flops in the wanted state instead of shifting the key.
 
