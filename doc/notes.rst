@@ -870,3 +870,20 @@ The reference is drawn in part
 
 Not run yet
    The crossings of ``make crossings`` were not rerun with the reference in the macro, and no crossing bench runs on the internal reference. The full search by key is not built yet and stands in ``signoff/pending``. ``make trim-plot`` draws ``vout`` against temperature before and after trim for ten samples at tt (datasheet, Plots); its worst trimmed sample lies 7.4 mV from 1.200 V.
+
+Power good rose and the reset did not fire after a short power-down
+   The bench ``power_cycle`` starts the whole regulator on a 10 us ramp, takes ``vin`` to 0 V in 1 us at 40 us, holds it off for 20 us, 200 us or 2 ms, and brings it back in 10 us, with a 24 kOhm load, ``rst_n`` tied to ``vin`` and the analog macro extracted. On the present design (``signoff sim signoff/gruldo.toml power_cycle``) ``pg`` is high with ``vout`` under 1.00 V after the return for 3.93 / 3.39 / 0.03 us at tt (20 us / 200 us / 2 ms off), 8.70 / 4.76 / 3.65 us at ss_cold, 1.39 / 0 / 0 us at ff_hot and 1.70 / 0.36 / 0 us at ff_low_supply. At ss_cold with 20 us off ``por_n`` follows ``vin`` up and the reset never fires; in the other runs it fires for 5.3 to 8.5 us, but only once ``vin`` is near its full level, after ``pg`` has risen. The restart is ready 12.3 to 17.4 us after the return.
+
+   Cause, from the inner nodes of the ss_cold run with 20 us off: nothing empties the delay capacitor when ``vin`` goes away, so ``pordly`` keeps 0.09 to 0.58 V (the drain junction of the delay pfet clamps it a diode drop above the falling ``vin``), and the first reset inverter reads it as high. Nodes that were high before the power-down (``por_n``, ``cmp``, ``pg``) keep 0.2 to 0.45 V the same way, and light nodes are lifted further by the ramp through their junctions to the n-well, so ``pg_b`` is pulled low and ``pg`` follows ``vin`` from about 0.8 V. ``vgn`` keeps 0.13 to 0.28 V and is lifted to 0.41 to 0.48 V through the gates of the start-up pull chain, which hold the channel side at ``vin``; that runs the start-up's sense nfet enough to hold ``start`` low, so at ss_cold the core is kicked only 14 us after the return.
+
+   Attempts, each with devices added by hand to the extracted analog macro and run at the four corners with 20 us off (figures: early ``pg`` in us at ss_cold / tt / ff_hot / ff_low_supply):
+
+   - An nfet emptying ``pordly`` while ``start`` is high, with the pull-ups of ``por_n`` and of ``pg`` fed through pfets on ``vbp``, so that neither rises without the bias: 9.30 / 3.88 / 0 / 0. ``start`` stays low while ``vgn`` is lifted, and ``pg`` is lifted through its coupling to ``por_n``.
+   - As the first, with the start-up's sense nfet cut to W=0.42: 7.73 / 4.30 / 0 / 0.
+   - As the first, with the start-up chain's gates on ``vss``: 3.58 / 3.64 / 0 / 0. ``vgn`` is still lifted to 0.39 V by its other junctions, and ``start`` rises only at 1.3 V.
+   - A first inverter with two lvt nfets in series and a pull-up on ``por_n``, so that ``pordly`` must pass two thresholds: 9.29 / 3.95 / 0 / 0. The residual ``pordly`` still turns the lvt pair on.
+   - A power-up pulse, which works: a 0.1 pF cap_mim_m3_1 (W=L=7) from ``vin`` to a node ``pup``, an nfet W=0.42, L=1 from ``pup`` to ``vss`` with its gate on ``vss`` (it clamps ``pup`` near -0.2 V when ``vin`` falls, so the pulse re-arms in the off time), a bleed nfet W=0.42, L=1 on ``vgn`` (about 80 nA once the core runs), and on ``pup`` an nfet W=0.42, L=1 that empties ``pordly``, one W=2, L=0.15 that pulls ``por_n`` low and one W=1, L=0.15 on ``pg``. The ramp lifts ``pup`` with ``vin`` (1.25 V at ss_cold) until the core runs, so the reset holds and ``pg`` stays low whatever the inner nodes kept. It reads 0 us of early ``pg`` at every corner with 20 us off and at ss_cold with 200 us off, resets for 9.2 to 19.1 us and restarts in 15.3 to 26.6 us. Without the nfet on ``pg`` it reads 0 us as well at the four corners with 20 us and 200 us off, with resets of 9.1 to 19.0 us and restarts of 15.3 to 26.6 us, because ``por_n`` low holds ``pg_b`` high.
+
+   The last circuit needs only the bias cell, inside ``gruldo_core``, with ``pup`` internal to it. It is not yet in the schematic, the layout or the extracted views, so the two rows stay open in ``signoff/pending`` with the present design's figures. Not run yet for it: the 2 ms off time, the fresh start-up, the supply dip and ramp of ``make supply-dip`` and ``make supply-ramp`` (a fast rise of ``vin`` lifts ``pup`` until the bleed takes it back), and slow ramps, on which the pulse does not rise and the reset works as now.
+
+   The bench takes steps of at most 200 ns, so that the 2 ms off time stays short: at tt with 20 us off, steps of at most 20 ns, 200 ns and 1 us read 3.90, 3.93 and 3.85 us of early ``pg``. Its 12 runs took 50.9 CPU-minutes side by side on 8 cores, 1.9 to 8.5 minutes each, the 2 ms runs the longest.
