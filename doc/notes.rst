@@ -882,7 +882,7 @@ Power good rose and the reset did not fire after a short power-down
    - As the first, with the start-up's sense nfet cut to W=0.42: 7.73 / 4.30 / 0 / 0.
    - As the first, with the start-up chain's gates on ``vss``: 3.58 / 3.64 / 0 / 0. ``vgn`` is still lifted to 0.39 V by its other junctions, and ``start`` rises only at 1.3 V.
    - A first inverter with two lvt nfets in series and a pull-up on ``por_n``, so that ``pordly`` must pass two thresholds: 9.29 / 3.95 / 0 / 0. The residual ``pordly`` still turns the lvt pair on.
-   - A power-up pulse, which works: a 0.1 pF cap_mim_m3_1 (W=L=7) from ``vin`` to a node ``pup``, an nfet W=0.42, L=1 from ``pup`` to ``vss`` with its gate on ``vss`` (it clamps ``pup`` near -0.2 V when ``vin`` falls, so the pulse re-arms in the off time), a bleed nfet W=0.42, L=1 on ``vgn`` (about 80 nA once the core runs), and on ``pup`` an nfet W=0.42, L=1 that empties ``pordly``, one W=2, L=0.15 that pulls ``por_n`` low and one W=1, L=0.15 on ``pg``. The ramp lifts ``pup`` with ``vin`` (1.25 V at ss_cold) until the core runs, so the reset holds and ``pg`` stays low whatever the inner nodes kept. It reads 0 us of early ``pg`` at every corner with 20 us off and at ss_cold with 200 us off, resets for 9.2 to 19.1 us and restarts in 15.3 to 26.6 us. Without the nfet on ``pg`` it reads 0 us as well in all 12 runs (the four corners with 20 us, 200 us and 2 ms off), with resets of 9.1 to 19.0 us and restarts of 15.3 to 26.6 us, because ``por_n`` low holds ``pg_b`` high.
+   - A power-up pulse, which works: a 0.1 pF cap_mim_m3_1 (W=L=7) from ``vin`` to a node ``pup``, an nfet W=0.42, L=0.5 from ``pup`` to ``vss`` with its gate on ``vss`` (it clamps ``pup`` near -0.2 V when ``vin`` falls, so the pulse re-arms in the off time), a bleed nfet W=0.42, L=1 on ``vgn`` (about 80 nA once the core runs), and on ``pup`` an nfet W=0.42, L=1 that empties ``pordly``, one W=2, L=0.15 that pulls ``por_n`` low and one W=1, L=0.15 on ``pg``. The ramp lifts ``pup`` with ``vin`` (1.25 V at ss_cold) until the core runs, so the reset holds and ``pg`` stays low whatever the inner nodes kept. It reads 0 us of early ``pg`` at every corner with 20 us off and at ss_cold with 200 us off, resets for 9.2 to 19.1 us and restarts in 15.3 to 26.6 us. Without the nfet on ``pg`` it reads 0 us as well in all 12 runs (the four corners with 20 us, 200 us and 2 ms off), with resets of 9.1 to 19.0 us and restarts of 15.3 to 26.6 us, because ``por_n`` low holds ``pg_b`` high.
 
    The last circuit needs only the bias cell, inside ``gruldo_core``, with ``pup`` internal to it. It is not yet in the schematic, the layout or the extracted views, so the two rows stay open in ``signoff/pending`` with the present design's figures. Not run yet for it: the fresh start-up, the supply dip and ramp of ``make supply-dip`` and ``make supply-ramp`` (a fast rise of ``vin`` lifts ``pup`` until the bleed takes it back), and slow ramps, on which the pulse does not rise and the reset works as now.
 
