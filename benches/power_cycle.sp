@@ -29,7 +29,7 @@ Rload vout 0 24k
 * most 20 ns, 200 ns and 1 us read 3.90, 3.93 and 3.85 us of early power good and 13.85, 13.85
 * and 13.86 us to the restart.
 set num_threads=1
-save vin vout pg xdut.por_n xdut.pordly xdut.nres
+save vin vout pg xdut.por_n xdut.pordly
 tran 10n $&finish 0 $&tmax
 
 * Stop where the power-on delay did not start discharged, as when the .ic missed its node
@@ -51,6 +51,6 @@ meas tran pordly_back find v(xdut.pordly) at=$&back
 
 set wr_singlescale
 set wr_vecnames
-wrdata power_cycle.dat v(vin) v(vout) v(pg) v(xdut.por_n) v(xdut.nres)
+wrdata power_cycle.dat v(vin) v(vout) v(pg) v(xdut.por_n)
 .endc
 .end
