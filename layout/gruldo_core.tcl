@@ -9,6 +9,7 @@ array set size {
     pull {0.42 10}      delay {1 12}       por_p1 {1 1}         por_p3 {0.42 0.5}
     sw_n {0.42 0.15}    sw_p {0.84 0.15}   tg_n {1 0.15}        tg_p {2 0.15}
     leak {2 0.15}       res {0.69 11.75}   cc {18.5 18.5}       delay_cap {15 15.5}
+    clamp {0.42 0.5}    pulse_n {4 0.15}   pulse_cap {7 7}
 }
 
 # Bus pitch, bus height and margin in a band, and the riser pitch at the west edge (um)
@@ -105,7 +106,7 @@ proc net_via {net x y} {
 }
 
 # Place one MOS row from x0, with its body ties and jumpers; returns {top right}
-# Each entry is {name kind size left gate right ?flag?}; kind n, p or lvt.
+# Each entry is {name kind size left gate right ?flag?}; kind n, nlvt, p or lvt.
 # Source and drain terminals drop to the band on side sd, gates to the other, or with them
 # (flag along). Flag double draws two fingers with left on both outer stripes and right at the centre.
 # A terminal on the body net is tied to the ring in local interconnect, and facing terminals of
@@ -113,6 +114,7 @@ proc net_via {net x y} {
 proc mos_row {row x0 base body sd entries draw} {
     global bars wide
     set device(n) sky130_fd_pr__nfet_01v8
+    set device(nlvt) sky130_fd_pr__nfet_01v8_lvt
     set device(p) sky130_fd_pr__pfet_01v8
     set device(lvt) sky130_fd_pr__pfet_01v8_lvt
     set x $x0
@@ -124,7 +126,7 @@ proc mos_row {row x0 base body sd entries draw} {
         lassign $entry name kind key left gate right flag
         lassign [sizes $key] w l
         set fingers [expr {$flag eq "double" ? 2 : 1}]
-        set geo [mos_geometry [expr {$kind eq "n" ? "n" : "p"}] $w $l $fingers]
+        set geo [mos_geometry [expr {$kind in {n nlvt} ? "n" : "p"}] $w $l $fingers]
         set half [dict get $geo ring_x]
         # Neighbours of one width share a ring side, others keep apart
         if {$first} {
@@ -411,7 +413,8 @@ for {set i 0} {$i < 49} {incr i} {
 lappend entries {rdummy_right vss vss}
 add_row [res_row 0 $x0 $base vss $entries]
 
-# Row 1: start-up and power-on reset nfets, then the beta multiplier's, with end dummies
+# Row 1: start-up and power-on reset nfets, then the beta multiplier's with end dummies, then the
+# power-up pulse's
 set entries {{ms1 n small_n vss start vbp along} {ms3 n start_n start vgn vss} {mi2 n small_n vss pordly por_b}
              {mi4 n por_n vss por_b por_n} {mn3 n bias_n vss vgn vbpc} {mn_dummy_left n bias_n vss vss vss}}
 for {set i 0} {$i < 8} {incr i} {
@@ -419,6 +422,10 @@ for {set i 0} {$i < 8} {incr i} {
     lappend entries [expr {$i % 2 ? [list mn2_$i n bias_n vbp vgn nres] : [list mn2_$i n bias_n nres vgn vbp]}]
 }
 lappend entries {mn_dummy_right n bias_n vss vss vss}
+# The power-up pulse's nfets at the east end: the por_n pull-down, then the clamp and the bleed
+# sharing their pup stripe
+lappend entries {mpr nlvt pulse_n vss pup por_n} {mdr n small_n vss pup pordly}
+lappend entries {mb n small_n vss vgn pup} {mr n clamp pup vss vss}
 add_row [mos_row 1 $x0 [next_base 0] vss up $entries 1]
 
 # Row 2: start-up pull chain at the left, over the start-up nfets, then the cascode bias,
@@ -534,6 +541,11 @@ add_row [cap_row 10 $x0 [next_base 9] $entries]
 # Cc and s2, its plates strapped down into that band
 cap_row 3 [expr {$x0 + 52.0}] [track 2 6] {{cd1 delay_cap pordly vss}}
 
+# The power-up pulse's capacitor east of its nfets, low in band 0 and no taller than row 1,
+# its plates strapped up into band 0; its pup riser between the two
+set x_pup [expr {[lindex $ends 1] + 0.7}]
+cap_row 1 [expr {$x_pup + 0.5}] [expr {[lindex $tops 0] + 0.2}] {{cp pulse_cap pup vin}}
+
 # Cell edges: the devices' extent, 3 um more at the east for the supply risers
 select top cell
 lassign [box values] x1 y1 x2 y2
@@ -598,6 +610,12 @@ riser pordly $x_west(pordly) {0 1 2} {} {north}
 port pordly metal2 $x_west(pordly) [expr {$north - 0.2}]
 
 strap start 1 3
+
+# pup: the pulse capacitor's top plate and the nfets' gates in band 0, the clamp's drain in band 1
+strap pup 0 4 [list $x_pup]
+strap pup 1 3 [list $x_pup]
+riser pup $x_pup {0 1}
+
 strap por_n 1 6 [list $x_west(por_n)]
 riser por_n $x_west(por_n) {1} {} {south}
 port por_n metal2 $x_west(por_n) [expr {$south + 0.2}]
