@@ -5,7 +5,7 @@ Gruldo power cycle
 
 * The supply ramps up in 10 us, holds until 40 us, falls to 0 V in 1 us, stays off for toff and
 * ramps back in 10 us. The record runs 55 us past the start of the return.
-.param toff=20u tmax=200n
+.param toff=20u tmax=1u
 .csparam back={41u + toff}
 .csparam finish={96u + toff}
 .csparam tmax={tmax}
@@ -25,9 +25,9 @@ Rload vout 0 24k
 .options method=gear klu
 
 .control
-* Steps of at most 200 ns, so that the 2 ms off time stays short. At tt with 20 us off, steps of at
-* most 20 ns, 200 ns and 1 us read 3.90, 3.93 and 3.85 us of early power good and 13.85, 13.85
-* and 13.86 us to the restart.
+* Steps of at most 1 us, so that the 2 ms off time stays short. At tt and ss_cold, with each off
+* time, steps of at most 200 ns read the same 0 us of early power good, resets within 0.08 us and
+* restarts within 0.03 us.
 set num_threads=1
 save vin vout pg xdut.por_n xdut.pordly
 tran 10n $&finish 0 $&tmax
