@@ -55,9 +55,9 @@ pg                 50 fF
 Normal operation
 ----------------
 
-Ramp ``vin`` from 0 V with ``rst_n`` high. From a fully discharged start, the power-on reset holds the test controller in normal mode until the bias current is established. After a short power-down it does not: the power-on delay capacitor keeps up to 0.58 V through the off time, and in the project's runs of a 10 us ramp back after 20 us, 200 us or 2 ms at 0 V (bench ``power_cycle``, extracted analog macro) the reset fires only once ``vin`` is near its full level, and at ss_cold after 20 us off it does not fire at all (rows ``cycle_reset`` and ``cycle_pg_gated``, open). Where the supply may return within a few milliseconds, drive ``rst_n`` low after ``vin`` is back to reset the controller, and do not take ``pg`` as the release from start-up until ``vout`` has been seen above 1.00 V. Keep the domain's load light until ``pg`` rises, because ``pg`` is the release from start-up. The start-up testbench ramps ``vin`` in 10 us with a load that follows the supply up to 50 uA, and the rows ``bias_startup`` and ``regulator_startup`` below give the ready times at each corner. Slower ramps were run at tt only, outside sign-off. On a 1 ms ramp (``make supply-ramp``, extracted analog macro) the power-on reset ends when ``vin`` reaches 1.17 V, before the core has settled, and the controller still starts in normal mode.
+Ramp ``vin`` from 0 V with ``rst_n`` high. The power-on reset holds the test controller in normal mode until the bias current is established, both from a discharged start and when the supply returns after a power-down, so ``rst_n`` can be tied to ``vin``. A power-up pulse from ``vin`` inside the bias empties the power-on delay capacitor and holds the reset while the supply rises, and it re-arms while the supply is off. In the project's runs of a 10 us ramp back after 20 us, 200 us or 2 ms at 0 V (bench ``power_cycle``, extracted analog macro), the reset is asserted for at least 9.2 us above 1.2 V of ``vin`` and the output is ready within 26.7 us of the start of the return (rows ``cycle_reset`` and ``cycle_ready``). Keep the domain's load light until ``pg`` rises, because ``pg`` is the release from start-up. The start-up testbench ramps ``vin`` in 10 us with a load that follows the supply up to 50 uA, and the rows ``bias_startup`` and ``regulator_startup`` below give the ready times at each corner. Slower ramps were run at tt only, outside sign-off. On a 1 ms ramp (``make supply-ramp``, extracted analog macro) the power-on reset ends when ``vin`` reaches 1.17 V, before the core has settled, and the controller still starts in normal mode. A 1 ms ramp back after 20 us off, run once at tt and ss_cold on the extracted analog macro, holds the reset until the core has started and keeps ``pg`` low until ``vout`` is above 1.00 V.
 
-Once ``pg`` is high, the regulator holds ``vout`` through load steps from 50 uA to 5 mA with 100 ns edges. A rising step pulls ``vout`` down by the undershoot (row ``undershoot``), and a falling step lifts it by the overshoot (row ``overshoot``). After either step ``vout`` is back within 2 mV of its new level in the time of the row ``step_settling``, counted from the start of the step's edge. ``pg`` stays high through every such step at every corner (row ``pg_through_steps``) and is never high with ``vout`` under 1.00 V during a start-up from a discharged state (row ``pg_start_gated``). When ``vin`` returns after a power-down, ``pg`` does rise with ``vout`` under 1.00 V: for up to 3.9 us at tt, 8.7 us at ss_cold, 1.4 us at ff_hot and 1.7 us at ff_low_supply after 20 us off, and for shorter times after longer ones (row ``cycle_pg_gated``, open).
+Once ``pg`` is high, the regulator holds ``vout`` through load steps from 50 uA to 5 mA with 100 ns edges. A rising step pulls ``vout`` down by the undershoot (row ``undershoot``), and a falling step lifts it by the overshoot (row ``overshoot``). After either step ``vout`` is back within 2 mV of its new level in the time of the row ``step_settling``, counted from the start of the step's edge. ``pg`` stays high through every such step at every corner (row ``pg_through_steps``) and is never high with ``vout`` under 1.00 V during a start-up, whether from a discharged state (row ``pg_start_gated``) or after a power-down (row ``cycle_pg_gated``).
 
 The power-good comparator trips on ``vout`` at these levels:
 

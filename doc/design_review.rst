@@ -239,3 +239,8 @@ Once the specification was met, the drawn core's layout and extraction were read
      - minor
      - Part of the redrawn core. Every via1 on ``vout`` has two cuts, and ``gate`` and ``vref`` leave by the east and west edges.
      - ``layout/gruldo_core.tcl``, ``signoff run signoff/core.toml``.
+   * - 40
+     - After a power-down of 20 us to 2 ms, ``pg`` rose with ``vout`` under 1.00 V and the reset could miss.
+     - serious
+     - A power-up pulse from ``vin`` re-arms the reset.
+     - Rows cycle_pg_gated, cycle_reset and cycle_ready at four corners.

@@ -717,24 +717,24 @@ A controller flip-flop flipped in a quiet stretch of offset mode
 Supply ramp and dip
 -------------------
 
-These runs are at tt and are kept outside CI. The table is from the extracted analog macro (``make supply-ramp`` and ``make supply-dip`` in a clean clone), and the paragraph under it from the first run on the schematic. ``make supply-ramp`` starts the regulator on a supply ramp of 1 ms from 0 V with a 24 kOhm load, because a current sink would pull ``vout`` below ground while the pass device is off. ``make supply-dip`` powers up on the 10 us ramp, then takes ``vin`` from 1.8 V to 1.2 V in 1 us, holds it for 20 us and brings it back in 1 us, at 50 uA and at 5 mA. Times in the dip are from the mid-point of each ``vin`` edge.
+These runs are at tt and are kept outside CI. The table is from the extracted analog macro with the power-up pulse in the bias (``make supply-ramp`` and ``make supply-dip``), and the paragraph under it from the first run on the schematic. ``make supply-ramp`` starts the regulator on a supply ramp of 1 ms from 0 V with a 24 kOhm load, because a current sink would pull ``vout`` below ground while the pass device is off. ``make supply-dip`` powers up on the 10 us ramp, then takes ``vin`` from 1.8 V to 1.2 V in 1 us, holds it for 20 us and brings it back in 1 us, at 50 uA and at 5 mA. Times in the dip are from the mid-point of each ``vin`` edge.
 
 ===========================================  =================  =================  =================
 Figure                                       Ramp               Dip, 50 uA         Dip, 5 mA
 ===========================================  =================  =================  =================
-``por_n`` rises                              650.9 us,          stays high         stays high
-                                             ``vin`` 1.172 V
-``pg`` rises                                 650.9 us,          stays high         stays high
-                                             ``vin`` 1.172 V
-``vout`` within 24 mV of 1.200 V             680.1 us,          at once            after 0.01 us
+``por_n`` rises                              652.7 us,          stays high         stays high
+                                             ``vin`` 1.175 V
+``pg`` rises                                 652.8 us,          stays high         stays high
+                                             ``vin`` 1.175 V
+``vout`` within 24 mV of 1.200 V             679.9 us,          at once            after 0.02 us
                                              ``vin`` 1.224 V
-``vout`` lowest in the dip                                      1.169 V            1.005 V
-``vout`` highest after the dip                                  1.207 V            1.225 V
+``vout`` lowest in the dip                                      1.165 V            1.000 V
+``vout`` highest after the dip                                  1.207 V            1.227 V
 ``vout`` at the end                          1.198 V            1.198 V            1.197 V
 ``pg`` high with ``vout`` under 1.00 V       never              never              never
 ===========================================  =================  =================  =================
 
-On the extracted macro the power-on reset ends 24 us later on the ramp, at 1.172 V of ``vin``, and ``vout`` peaks at 1.2246 V for a moment after the dip at 5 mA, 0.6 mV above the 24 mV window. On the schematic, ``vout`` stays under 0.37 V until ``vin`` reaches 1.117 V (620.8 us), where the bias starts and ``vout`` jumps to follow ``vin`` through the pass device. ``por_n`` rises 6 us later, with the core tracking ``vin`` in dropout, and ``pg`` rises with it because ``vout`` is already above the rising trip. The controller sees a clean reset. At 5 mA in the dip the pass device drops 0.18 V, ``vout`` sits at 1.017 V above the comparator's falling trip, and ``pg`` stays high.
+On the extracted macro the power-on reset ends 26 us later on the ramp, at 1.175 V of ``vin``. At 5 mA ``vout`` touches 1.00003 V in the dip, under the comparator's falling trip, but ``pg`` stays high because ``vout`` is back above the trip within the comparator's delay. After the dip ``vout`` peaks at 1.2268 V for a moment, 2.8 mV above the 24 mV window. The same dip at 5 mA without the power-up pulse (the design before it, rebuilt) reads the same figures, so the lower minimum against earlier runs (1.005 V) predates the pulse. On the schematic, ``vout`` stays under 0.37 V until ``vin`` reaches 1.117 V (620.8 us), where the bias starts and ``vout`` jumps to follow ``vin`` through the pass device. ``por_n`` rises 6 us later, with the core tracking ``vin`` in dropout, and ``pg`` rises with it because ``vout`` is already above the rising trip. The controller sees a clean reset. At 5 mA in the dip the pass device drops 0.18 V, ``vout`` sits at 1.017 V above the comparator's falling trip, and ``pg`` stays high.
 
 The slow ramp first held ``vout`` below ground
    With the start-up bench's load (a current that ramps with the supply), ``vout`` reached -0.2 V while ``vin`` was 0.36 V, because nothing sources current before the pass device turns on. The ramp bench uses a 24 kOhm resistor instead.
@@ -872,7 +872,7 @@ Not run yet
    The crossings of ``make crossings`` were not rerun with the reference in the macro, and no crossing bench runs on the internal reference. The full search by key is not built yet and stands in ``signoff/pending``. ``make trim-plot`` draws ``vout`` against temperature before and after trim for ten samples at tt (datasheet, Plots); its worst trimmed sample lies 7.4 mV from 1.200 V.
 
 Power good rose and the reset did not fire after a short power-down
-   The bench ``power_cycle`` starts the whole regulator on a 10 us ramp, takes ``vin`` to 0 V in 1 us at 40 us, holds it off for 20 us, 200 us or 2 ms, and brings it back in 10 us, with a 24 kOhm load, ``rst_n`` tied to ``vin`` and the analog macro extracted. On the present design (``signoff sim signoff/gruldo.toml power_cycle``) ``pg`` is high with ``vout`` under 1.00 V after the return for 3.93 / 3.39 / 0.03 us at tt (20 us / 200 us / 2 ms off), 8.70 / 4.76 / 3.65 us at ss_cold, 1.39 / 0 / 0 us at ff_hot and 1.70 / 0.36 / 0 us at ff_low_supply. At ss_cold with 20 us off ``por_n`` follows ``vin`` up and the reset never fires; in the other runs it fires for 5.3 to 8.5 us, but only once ``vin`` is near its full level, after ``pg`` has risen. The restart is ready 12.3 to 17.4 us after the return.
+   The bench ``power_cycle`` starts the whole regulator on a 10 us ramp, takes ``vin`` to 0 V in 1 us at 40 us, holds it off for 20 us, 200 us or 2 ms, and brings it back in 10 us, with a 24 kOhm load, ``rst_n`` tied to ``vin`` and the analog macro extracted. Before the repair (``signoff sim signoff/gruldo.toml power_cycle``) ``pg`` was high with ``vout`` under 1.00 V after the return for 3.93 / 3.39 / 0.03 us at tt (20 us / 200 us / 2 ms off), 8.70 / 4.76 / 3.65 us at ss_cold, 1.39 / 0 / 0 us at ff_hot and 1.70 / 0.36 / 0 us at ff_low_supply. At ss_cold with 20 us off ``por_n`` followed ``vin`` up and the reset never fired. In the other runs it fired for 5.3 to 8.5 us, but only once ``vin`` was near its full level, after ``pg`` had risen. The restart was ready 12.3 to 17.4 us after the return.
 
    Cause, from the inner nodes of the ss_cold run with 20 us off: nothing empties the delay capacitor when ``vin`` goes away, so ``pordly`` keeps 0.09 to 0.58 V (the drain junction of the delay pfet clamps it a diode drop above the falling ``vin``), and the first reset inverter reads it as high. Nodes that were high before the power-down (``por_n``, ``cmp``, ``pg``) keep 0.2 to 0.45 V the same way, and light nodes are lifted further by the ramp through their junctions to the n-well, so ``pg_b`` is pulled low and ``pg`` follows ``vin`` from about 0.8 V. ``vgn`` keeps 0.13 to 0.28 V and is lifted to 0.41 to 0.48 V through the gates of the start-up pull chain, which hold the channel side at ``vin``; that runs the start-up's sense nfet enough to hold ``start`` low, so at ss_cold the core is kicked only 14 us after the return.
 
@@ -882,8 +882,12 @@ Power good rose and the reset did not fire after a short power-down
    - As the first, with the start-up's sense nfet cut to W=0.42: 7.73 / 4.30 / 0 / 0.
    - As the first, with the start-up chain's gates on ``vss``: 3.58 / 3.64 / 0 / 0. ``vgn`` is still lifted to 0.39 V by its other junctions, and ``start`` rises only at 1.3 V.
    - A first inverter with two lvt nfets in series and a pull-up on ``por_n``, so that ``pordly`` must pass two thresholds: 9.29 / 3.95 / 0 / 0. The residual ``pordly`` still turns the lvt pair on.
-   - A power-up pulse, which works: a 0.1 pF cap_mim_m3_1 (W=L=7) from ``vin`` to a node ``pup``, an nfet W=0.42, L=0.5 from ``pup`` to ``vss`` with its gate on ``vss`` (it clamps ``pup`` near -0.2 V when ``vin`` falls, so the pulse re-arms in the off time), a bleed nfet W=0.42, L=1 on ``vgn`` (about 80 nA once the core runs), and on ``pup`` an nfet W=0.42, L=1 that empties ``pordly``, one W=2, L=0.15 that pulls ``por_n`` low and one W=1, L=0.15 on ``pg``. The ramp lifts ``pup`` with ``vin`` (1.25 V at ss_cold) until the core runs, so the reset holds and ``pg`` stays low whatever the inner nodes kept. It reads 0 us of early ``pg`` at every corner with 20 us off and at ss_cold with 200 us off, resets for 9.2 to 19.1 us and restarts in 15.3 to 26.6 us. Without the nfet on ``pg`` it reads 0 us as well in all 12 runs (the four corners with 20 us, 200 us and 2 ms off), with resets of 9.1 to 19.0 us and restarts of 15.3 to 26.6 us, because ``por_n`` low holds ``pg_b`` high.
+   - A power-up pulse: a 0.1 pF cap_mim_m3_1 (W=L=7) from ``vin`` to a node ``pup``, an nfet W=0.42, L=0.5 from ``pup`` to ``vss`` with its gate on ``vss`` (it clamps ``pup`` near -0.2 V when ``vin`` falls, so the pulse re-arms in the off time), a bleed nfet W=0.42, L=1 on ``vgn`` (about 80 nA once the core runs), and on ``pup`` an nfet W=0.42, L=1 that empties ``pordly``, one W=1, L=0.15 that pulls ``por_n`` low and one W=1, L=0.15 on ``pg``. The ramp lifts ``pup`` with ``vin`` (1.25 V at ss_cold) until the core runs, so the reset holds and ``pg`` stays low whatever the inner nodes kept: 0 / 0 / 0 / 0. Without the nfet on ``pg`` it read 0 us as well in all 12 runs, with resets of 9.1 to 19.0 us, because ``por_n`` low holds ``pg_b`` high.
 
-   The last circuit needs only the bias cell, inside ``gruldo_core``, with ``pup`` internal to it. It is not yet in the schematic, the layout or the extracted views, so the two rows stay open in ``signoff/pending`` with the present design's figures. Not run yet for it: the fresh start-up, the supply dip and ramp of ``make supply-dip`` and ``make supply-ramp`` (a fast rise of ``vin`` lifts ``pup`` until the bleed takes it back), and slow ramps, on which the pulse does not rise and the reset works as now.
+   The repair is the power-up pulse without the nfet on ``pg``, drawn in ``gruldo_bias`` with ``pup`` internal to the cell, so no port changes. Drawn and extracted, with the ``por_n`` pull-down still W=1, it read 0.28 us of early ``pg`` at ss_cold with 20 us off. The drawn ``pup`` carries about 11 fF of wiring, and after only 20 us off it starts the ramp from -0.2 V, so at 0.8 V of ``vin`` it is still below the nfet's threshold. A pull-down of W=8 read 0 us, but ``pg`` reached 0.44 of ``vin`` on the way. The pull-down is now an nfet_01v8_lvt of W=4, L=0.15, which leaks 45 pA at tt and 6.6 nA at ff and 100 C with 1.98 V across it (a one-off ngspice run of the device alone).
 
-   The bench takes steps of at most 200 ns, so that the 2 ms off time stays short: at tt with 20 us off, steps of at most 20 ns, 200 ns and 1 us read 3.90, 3.93 and 3.85 us of early ``pg``. Its 12 runs took 50.9 CPU-minutes side by side on 8 cores, 1.9 to 8.5 minutes each, the 2 ms runs the longest.
+   As drawn (``signoff sim signoff/gruldo.toml power_cycle``, extracted analog macro), ``pg`` is never high with ``vout`` under 1.00 V in the 12 runs. At ss_cold with 20 us off it reaches 0.34 of ``vin`` and ``por_n`` 0.09 of ``vin`` while ``vout`` is under 1.00 V, and in the other 11 runs neither passes 0.01 of ``vin``. The reset is asserted for 9.2 to 19.2 us above 1.2 V of ``vin`` and the output is ready 15.3 to 26.7 us after the return, worst at ss_cold with 20 us off. From a discharged start (``signoff sim signoff/gruldo.toml startup``) the bias is ready at the same times as before and ``pg`` is never early, but the regulator is ready 1.3 to 2.6 us later (18.1 / 25.0 / 16.3 / 18.3 us at tt / ss_cold / ff_hot / ff_low_supply), because the pulse holds the reset until the bleed has emptied ``pup``. The quiescent current at tt stays 48.2 uA.
+
+   A 1 ms ramp back after 20 us off, run once at tt and ss_cold with the bench's deck edited by hand, still lifts ``pup`` to 0.69 and 0.85 V, because the clamp and the bleed barely conduct before the core runs. ``por_n`` stays low from 0.8 V of ``vin`` until the core has started, at 1.2 to 1.4 V of ``vin``, and ``pg`` is never high with ``vout`` under 1.00 V. On that ramp the reset ends as ``vin`` passes 1.2 V at tt and lasts 67 us above it at ss_cold.
+
+   The bench takes steps of at most 1 us, so that the 2 ms off time stays short. At tt and ss_cold, with each off time, steps of at most 200 ns read the same 0 us of early ``pg``, resets within 0.08 us and restarts within 0.03 us. With 1 us steps the 20 us and 200 us runs take 98 to 124 s of CPU each and the 2 ms runs 172 to 176 s. With 200 ns steps, before the repair, the 12 runs took 50.9 CPU-minutes side by side on 8 cores.

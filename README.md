@@ -63,7 +63,7 @@ Every figure below comes from the run `signoff run signoff/gruldo.toml` of CI, w
 | Undershoot, model / transistors of the model bench (mV) | model at most 80, stretch | 105.6 / 101.5 | 95.1 / 91.1 | 125.9 / 121.9 | 130.9 / 127.4 |
 | Model against transistors on undershoot (%) | at most 20 | 4.0 | 4.3 | 3.2 | 2.7 |
 
-Power good stays high through every step, is never high with `vout` under 1.00 V during a start-up from a discharged state, and drops in offset mode, at every corner. Every row of the specification is met at each corner where it holds. The stretch rows are missed where shown and gate nothing. The output error at ss_cold is 20.7 mV, just over the 20 mV design target, and the undershoot at ff_low_supply is 125.0 mV against the 140 mV target. After a power-down of 20 us to 2 ms, `pg` rises with `vout` under 1.00 V for up to 8.7 us (ss_cold, 20 us off; `signoff sim signoff/gruldo.toml power_cycle`, extracted analog macro) and the power-on reset can fail to fire, so `rst_n` should not be tied to `vin` where the supply may return within a few milliseconds (rows `cycle_pg_gated` and `cycle_reset`, open in `signoff/pending`; design notes, Power good rose and the reset did not fire after a short power-down). One more row of the project's own is open: the pass device's drive with its gate at 0.5 V is 3.95 mA at ss_cold against 5 mA (see below).
+Power good stays high through every step, is never high with `vout` under 1.00 V during a start-up from a discharged state or after a power-down of 20 us to 2 ms, and drops in offset mode, at every corner. Every row of the specification is met at each corner where it holds. The stretch rows are missed where shown and gate nothing. The output error at ss_cold is 20.7 mV, just over the 20 mV design target, and the undershoot at ff_low_supply is 125.0 mV against the 140 mV target. After a power-down and a 10 us ramp back, the power-on reset fires again for at least 9.2 us, so `rst_n` can be tied to `vin` (rows `cycle_pg_gated`, `cycle_reset` and `cycle_ready`; design notes, Power good rose and the reset did not fire after a short power-down). One more row of the project's own is open: the pass device's drive with its gate at 0.5 V is 3.95 mA at ss_cold against 5 mA (see below).
 
 | Controller and tester's sequence | Limit | Figure |
 |---|---|---|
