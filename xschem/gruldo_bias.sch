@@ -246,7 +246,7 @@ T {Power-up pulse} 3000 -900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 -760 0 0 {name=CP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3020 -790 0 0 {name=l75 lab=pup}
 C {lab_pin.sym} 3020 -730 0 0 {name=l76 lab=vin}
-T {0.1 pF, couples a vin rise onto pup: about 0.4 V for a 10 us ramp at tt} 3060 -810 0 0 0.25 0.25 {}
+T {0.1 pF, four times the rest of pup, so pup follows a fast vin rise} 3060 -810 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -600 0 0 {name=MR
 W=0.42
 L=0.5
@@ -260,7 +260,7 @@ C {lab_pin.sym} 3020 -630 0 1 {name=l77 lab=pup}
 C {lab_pin.sym} 2980 -600 0 0 {name=l78 lab=vss}
 C {lab_pin.sym} 3020 -570 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 3020 -600 0 1 {name=l80 lab=vss}
-T {Gate on vss: leakage empties pup in the off time, and it clamps pup to a diode drop when vin falls} 3060 -650 0 0 0.25 0.25 {}
+T {Clamps pup when vin falls, and leaks it back to 0 V in the off time} 3060 -650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -440 0 0 {name=MB
 W=0.42
 L=1
@@ -274,8 +274,8 @@ C {lab_pin.sym} 3020 -470 0 1 {name=l81 lab=pup}
 C {lab_pin.sym} 2980 -440 0 0 {name=l82 lab=vgn}
 C {lab_pin.sym} 3020 -410 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 3020 -440 0 1 {name=l84 lab=vss}
-T {Gate on vgn: about 80 nA once the core runs, so pup stays low after start-up} 3060 -490 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 -760 0 0 {name=MDR
+T {Bleed, about 80 nA once the core runs} 3060 -490 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -760 0 0 {name=MDR
 W=0.42
 L=1
 nf=1
@@ -284,12 +284,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3420 -790 0 1 {name=l85 lab=pordly}
-C {lab_pin.sym} 3380 -760 0 0 {name=l86 lab=pup}
-C {lab_pin.sym} 3420 -730 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 3420 -760 0 1 {name=l88 lab=vss}
-T {Empties CD1 while pup is high, so the delay starts again from 0 V} 3460 -810 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 -600 0 0 {name=MPR
+C {lab_pin.sym} 3620 -790 0 1 {name=l85 lab=pordly}
+C {lab_pin.sym} 3580 -760 0 0 {name=l86 lab=pup}
+C {lab_pin.sym} 3620 -730 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 3620 -760 0 1 {name=l88 lab=vss}
+T {Empties CD1, so the delay restarts from 0 V} 3660 -810 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 -600 0 0 {name=MPR
 W=4
 L=0.15
 nf=1
@@ -298,11 +298,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 3420 -630 0 1 {name=l89 lab=por_n}
-C {lab_pin.sym} 3380 -600 0 0 {name=l90 lab=pup}
-C {lab_pin.sym} 3420 -570 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 3420 -600 0 1 {name=l92 lab=vss}
-T {Holds por_n low while pup is high, whatever charge por_b keeps. Low threshold and W=4, so it overpowers MI3 with pup at 0.5 V and vin at 0.8 V; 45 pA off at tt} 3460 -650 0 0 0.25 0.25 {}
-C {capa.sym} 440 80 0 0 {name=Cw6 value=2f}
+C {lab_pin.sym} 3620 -630 0 1 {name=l89 lab=por_n}
+C {lab_pin.sym} 3580 -600 0 0 {name=l90 lab=pup}
+C {lab_pin.sym} 3620 -570 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 3620 -600 0 1 {name=l92 lab=vss}
+T {Low threshold, so it overpowers MI3 with pup at 0.5 V and vin at 0.8 V} 3660 -650 0 0 0.25 0.25 {}
+C {capa.sym} 440 80 0 0 {name=Cw6 value=5f}
 C {lab_pin.sym} 440 50 0 0 {name=l93 lab=pup}
 C {lab_pin.sym} 440 110 0 0 {name=l94 lab=vss}
