@@ -22,7 +22,8 @@ SAMPLES = 16
 DIFF = (65, 20)
 POLY = (66, 20)
 
-MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
+MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
+       "sky130_fd_pr__pfet_01v8_lvt")
 
 EXTRACT_TCL = """crashbackups stop
 if {[catch {

@@ -36,6 +36,21 @@ def test_ext_devices():
     assert devices[4].pins == [("top", "out"), ("bottom", "vss")]
 
 
+def test_ext_low_threshold_nfet_is_a_mosfet():
+    line = ('device msubckt sky130_fd_pr__nfet_01v8_lvt 100 100 101 101 l=30 w=800 "vss" "pup" 30 0 '
+            '"vss" 800 46400,1716 "por_n" 800 46400,1716')
+    [device] = stress.parse_ext(line, 0.005)
+    assert device.is_mos
+    assert device.size == (4.0, 0.15)
+    assert device.pins == [("g", "pup"), ("sd", "vss"), ("sd", "por_n"), ("b", "vss")]
+
+
+def test_ext_unknown_device_fails():
+    line = 'device msubckt sky130_fd_pr__nfet_05v0_nvt 100 100 101 101 l=180 w=800 "vss" "g" 30 0 "vss" 800 0,0 "d" 800 0,0'
+    with pytest.raises(stress.StressError):
+        stress.parse_ext(line, 0.005)
+
+
 def test_subckt_devices():
     ports, devices = extracted()
     assert ports == PORTS
