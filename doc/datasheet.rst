@@ -55,7 +55,7 @@ pg                 50 fF
 Normal operation
 ----------------
 
-Ramp ``vin`` from 0 V with ``rst_n`` high. The power-on reset holds the test controller in normal mode until the bias current is established, both from a discharged start and when the supply returns after a power-down, so ``rst_n`` can be tied to ``vin``. A power-up pulse from ``vin`` inside the bias empties the power-on delay capacitor and holds the reset while the supply rises, and it re-arms while the supply is off. In the project's runs of a 10 us ramp back after 20 us, 200 us or 2 ms at 0 V (bench ``power_cycle``, extracted analog macro), the reset is asserted for at least 9.2 us above 1.2 V of ``vin`` and the output is ready within 26.7 us of the start of the return (rows ``cycle_reset`` and ``cycle_ready``). Keep the domain's load light until ``pg`` rises, because ``pg`` is the release from start-up. The start-up testbench ramps ``vin`` in 10 us with a load that follows the supply up to 50 uA, and the rows ``bias_startup`` and ``regulator_startup`` below give the ready times at each corner. Slower ramps were run at tt only, outside sign-off. On a 1 ms ramp (``make supply-ramp``, extracted analog macro) the power-on reset ends when ``vin`` reaches 1.17 V, before the core has settled, and the controller still starts in normal mode. A 1 ms ramp back after 20 us off, run once at tt and ss_cold on the extracted analog macro, holds the reset until the core has started and keeps ``pg`` low until ``vout`` is above 1.00 V.
+Ramp ``vin`` from 0 V with ``rst_n`` high. The power-on reset holds the test controller in normal mode until the bias current is established, both from a discharged start and when the supply returns after a power-down, so ``rst_n`` can be tied to ``vin``. A power-up pulse from ``vin`` inside the bias empties the power-on delay capacitor and holds the reset while the supply rises, and it re-arms while the supply is off. In the project's runs of a 10 us ramp back after 20 us, 200 us or 2 ms at 0 V (bench ``power_cycle``, extracted analog macro), the reset is asserted for at least 9.2 us above 1.2 V of ``vin`` and the output is ready within 26.6 us of the start of the return (rows ``cycle_reset`` and ``cycle_ready``). Keep the domain's load light until ``pg`` rises, because ``pg`` is the release from start-up. The start-up testbench ramps ``vin`` in 10 us with a load that follows the supply up to 50 uA, and the rows ``bias_startup`` and ``regulator_startup`` below give the ready times at each corner. Slower ramps were run at tt only, outside sign-off. On a 1 ms ramp (``make supply-ramp``, extracted analog macro) the power-on reset ends when ``vin`` reaches 1.17 V, before the core has settled, and the controller still starts in normal mode. A 1 ms ramp back after 20 us off, run once at tt and ss_cold on the extracted analog macro, holds the reset until the core has started and keeps ``pg`` low until ``vout`` is above 1.00 V.
 
 Once ``pg`` is high, the regulator holds ``vout`` through load steps from 50 uA to 5 mA with 100 ns edges. A rising step pulls ``vout`` down by the undershoot (row ``undershoot``), and a falling step lifts it by the overshoot (row ``overshoot``). After either step ``vout`` is back within 2 mV of its new level in the time of the row ``step_settling``, counted from the start of the step's edge. ``pg`` stays high through every such step at every corner (row ``pg_through_steps``) and is never high with ``vout`` under 1.00 V during a start-up, whether from a discharged state (row ``pg_start_gated``) or after a power-down (row ``cycle_pg_gated``).
 

@@ -886,7 +886,7 @@ Power good rose and the reset did not fire after a short power-down
 
    The repair is the power-up pulse without the nfet on ``pg``, drawn in ``gruldo_bias`` with ``pup`` internal to the cell, so no port changes. Drawn and extracted, with the ``por_n`` pull-down still W=1, it read 0.28 us of early ``pg`` at ss_cold with 20 us off. The drawn ``pup`` carries about 11 fF of wiring, and after only 20 us off it starts the ramp from -0.2 V, so at 0.8 V of ``vin`` it is still below the nfet's threshold. A pull-down of W=8 read 0 us, but ``pg`` reached 0.44 of ``vin`` on the way. The pull-down is now an nfet_01v8_lvt of W=4, L=0.15, which leaks 45 pA at tt and 6.6 nA at ff and 100 C with 1.98 V across it (a one-off ngspice run of the device alone).
 
-   As drawn (``signoff sim signoff/gruldo.toml power_cycle``, extracted analog macro), ``pg`` is never high with ``vout`` under 1.00 V in the 12 runs. At ss_cold with 20 us off it reaches 0.34 of ``vin`` and ``por_n`` 0.09 of ``vin`` while ``vout`` is under 1.00 V, and in the other 11 runs neither passes 0.01 of ``vin``. The reset is asserted for 9.2 to 19.2 us above 1.2 V of ``vin`` and the output is ready 15.3 to 26.7 us after the return, worst at ss_cold with 20 us off. From a discharged start (``signoff sim signoff/gruldo.toml startup``) the bias is ready at the same times as before and ``pg`` is never early, but the regulator is ready 1.3 to 2.6 us later (18.1 / 25.0 / 16.3 / 18.3 us at tt / ss_cold / ff_hot / ff_low_supply), because the pulse holds the reset until the bleed has emptied ``pup``. The quiescent current at tt stays 48.2 uA.
+   As drawn (``signoff run signoff/gruldo.toml`` in CI, extracted analog macro), ``pg`` is never high with ``vout`` under 1.00 V in the 12 runs. At ss_cold with 20 us off it reaches 0.34 of ``vin`` and ``por_n`` 0.12 of ``vin`` while ``vout`` is under 1.00 V, and in the other 11 runs neither passes 0.01 of ``vin``. The reset is asserted for 9.2 to 19.2 us above 1.2 V of ``vin`` and the output is ready 15.3 to 26.6 us after the return, worst at ss_cold with 20 us off. From a discharged start (the bench ``startup`` in the same run) the bias is ready at the same times as before and ``pg`` is never early, but the regulator is ready 1.3 to 2.6 us later (18.1 / 25.0 / 16.3 / 18.3 us at tt / ss_cold / ff_hot / ff_low_supply), because the pulse holds the reset until the bleed has emptied ``pup``. The quiescent current at tt stays 48.2 uA.
 
    A 1 ms ramp back after 20 us off, run once at tt and ss_cold with the bench's deck edited by hand, still lifts ``pup`` to 0.69 and 0.85 V, because the clamp and the bleed barely conduct before the core runs. ``por_n`` stays low from 0.8 V of ``vin`` until the core has started, at 1.2 to 1.4 V of ``vin``, and ``pg`` is never high with ``vout`` under 1.00 V. On that ramp the reset ends as ``vin`` passes 1.2 V at tt and lasts 67 us above it at ss_cold.
 

@@ -45,10 +45,10 @@ Every figure below comes from the run `signoff run signoff/gruldo.toml` of CI, w
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_low_supply |
 |---|---|---|---|---|---|
-| Output, mean minus and plus 3 sigma of 30 samples, worst load (V) | 1.176 to 1.224 | 1.181 to 1.213 | 1.179 to 1.211 | 1.182 to 1.217 | |
+| Output, mean minus and plus 3 sigma of 30 samples, worst load (V) | 1.176 to 1.224 | 1.187 to 1.208 | 1.186 to 1.207 | 1.188 to 1.212 | |
 | Phase margin, loop bench, 50 uA / 5 mA (deg) | at least 45 | 71.6 / 86.1 | 76.5 / 86.8 | 66.1 / 84.3 | 73.1 / 87.4 |
-| Undershoot, 50 uA to 5 mA in 100 ns (mV) | at most 150 | 100.2 | 87.1 | 117.4 | 125.0 |
-| Overshoot, 5 mA to 50 uA in 100 ns (mV), own row | at most 150 | 89.5 | 86.1 | 102.1 | 113.9 |
+| Undershoot, 50 uA to 5 mA in 100 ns (mV) | at most 150 | 100.8 | 87.1 | 117.3 | 125.3 |
+| Overshoot, 5 mA to 50 uA in 100 ns (mV), own row | at most 150 | 89.5 | 86.1 | 102.1 | 113.8 |
 | Settling within 2 mV after a step (us), own row | at most 5 | 0.61 | 0.66 | 0.42 | 0.60 |
 | Line, 1.98 V to 1.62 V at 5 mA (mV) | at most 12 | | 1.3 | | |
 | Supply rejection at 10 kHz, 5 mA (dB) | at least 40 | 48.5 | 44.5 | 49.6 | 47.1 |
@@ -58,12 +58,12 @@ Every figure below comes from the run `signoff run signoff/gruldo.toml` of CI, w
 | Offset-mode reading less normal offset, nominal, by key (mV) | at most 1 | 0.17 | 0.36 | 0.36 | 0.14 |
 | Settled error stepping loads (mV) | at most 24 | 3.2 | 4.3 | 2.6 | 3.4 |
 | Bias ready from the start of the ramp (us) | at most 20 | 11.7 | 15.9 | 11.1 | 11.3 |
-| Regulator ready from the start of the ramp (us) | at most 50 | 16.4 | 22.4 | 14.9 | 16.9 |
+| Regulator ready from the start of the ramp (us) | at most 50 | 18.1 | 25.0 | 16.3 | 18.3 |
 | Output shift with the core's drawn sa and sb, 50 uA / 5 mA (mV), own row | at most 1 | 0.07 / 0.06 | | | |
 | Undershoot, model / transistors of the model bench (mV) | model at most 80, stretch | 105.6 / 101.5 | 95.1 / 91.1 | 125.9 / 121.9 | 130.9 / 127.4 |
 | Model against transistors on undershoot (%) | at most 20 | 4.0 | 4.3 | 3.2 | 2.7 |
 
-Power good stays high through every step, is never high with `vout` under 1.00 V during a start-up from a discharged state or after a power-down of 20 us to 2 ms, and drops in offset mode, at every corner. Every row of the specification is met at each corner where it holds. The stretch rows are missed where shown and gate nothing. The output error at ss_cold is 20.7 mV, just over the 20 mV design target, and the undershoot at ff_low_supply is 125.0 mV against the 140 mV target. After a power-down and a 10 us ramp back, the power-on reset fires again for at least 9.2 us, so `rst_n` can be tied to `vin` (rows `cycle_pg_gated`, `cycle_reset` and `cycle_ready`; design notes, Power good rose and the reset did not fire after a short power-down). One more row of the project's own is open: the pass device's drive with its gate at 0.5 V is 3.95 mA at ss_cold against 5 mA (see below).
+Power good stays high through every step, is never high with `vout` under 1.00 V during a start-up from a discharged state or after a power-down of 20 us to 2 ms, and drops in offset mode, at every corner. Every row of the specification is met at each corner where it holds. The stretch rows are missed where shown and gate nothing. The output error is 14.4 mV at worst (ss_cold), within the 20 mV design target. It read 20.7 mV before the power-up pulse was added, because the added devices change the mismatch samples that are drawn. The undershoot at ff_low_supply is 125.3 mV against the 140 mV target. After a power-down and a 10 us ramp back, the power-on reset fires again for at least 9.2 us, so `rst_n` can be tied to `vin` (rows `cycle_pg_gated`, `cycle_reset` and `cycle_ready`; design notes, Power good rose and the reset did not fire after a short power-down). One more row of the project's own is open: the pass device's drive with its gate at 0.5 V is 3.95 mA at ss_cold against 5 mA (see below).
 
 | Controller and tester's sequence | Limit | Figure |
 |---|---|---|
@@ -78,9 +78,9 @@ Power good stays high through every step, is never high with `vout` under 1.00 V
 
 | Internal reference (`ref_int` high, `vref` pin open), own rows | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Trimmed once at 27 C, `vout` at -20 and 100 C, 50 uA and 5 mA, mean and 3 sigma of 30 samples (V) | 1.188 to 1.212 | 1.1913 to 1.2034 | 1.1914 to 1.2045 | 1.1918 to 1.2059 |
-| Untrimmed at the mid code, 27 C, mean and 3 sigma (V), printed | | 1.1646 to 1.2403 | 1.1623 to 1.2444 | 1.1675 to 1.2368 |
-| Codes chosen, none at an end | 0 at an end | 25 to 42 | 24 to 43 | 25 to 41 |
+| Trimmed once at 27 C, `vout` at -20 and 100 C, 50 uA and 5 mA, mean and 3 sigma of 30 samples (V) | 1.188 to 1.212 | 1.1904 to 1.2055 | 1.1897 to 1.2062 | 1.1907 to 1.2072 |
+| Untrimmed at the mid code, 27 C, mean and 3 sigma (V), printed | | 1.1578 to 1.2359 | 1.1546 to 1.2397 | 1.1615 to 1.2325 |
+| Codes chosen, none at an end | 0 at an end | 26 to 42 | 25 to 43 | 27 to 41 |
 | Trim step at `vout`, every code (mV) | 1 to 5 | 3.175 to 3.178 | 3.179 to 3.182 | 3.121 to 3.141 |
 | Supply rejection at 10 kHz, 5 mA (dB) | at least 40 | 49.4 | 45.4 | 50.5 |
 | Start-up on a 10 us ramp to `vout` within 24 mV with `pg` high (us) | at most 50 | 28.2 | 30.5 | 28.8 |
@@ -97,7 +97,7 @@ Each drawn cell passes its own run with no DRC error in the kit's KLayout deck o
 | `gruldo_pass` | `signoff run signoff/pass.toml` | 2,431 | drive with the gate at 0.5 V, 19.9 / 3.95 / 44.2 mA at tt / ss_cold / ff_hot (at least 5, open at ss_cold) |
 | `gruldo_ladder` | `signoff run signoff/ladder.toml` | 1,492 | set point 1.1962 to 1.2043 V, mean and 3 sigma of 30 samples (1.195 to 1.205) |
 | `gruldo_pgcomp` | `signoff run signoff/pgcomp.toml` | 1,564 | falling trip 1.010 to 1.014 V (at most 1.026), rising 1.126 to 1.130 V (1.00 to 1.176), also with 30 samples |
-| `gruldo_analog` | `signoff run signoff/analog.toml` | 52,674 | bias ready 11.7 / 15.9 / 11.1 us and regulator ready 16.4 / 22.4 / 14.9 us on a 10 us ramp |
+| `gruldo_analog` | `signoff run signoff/analog.toml` | 52,674 | bias ready 11.7 / 15.9 / 11.1 us and regulator ready 18.1 / 25.0 / 16.3 us on a 10 us ramp |
 
 The pass device was sized at ss, 1.62 V, 100 C, but it is weakest at ss_cold, where 5 mA takes its gate to 0.468 V. That is still 0.17 V above the amplifier's floor, so the regulator holds every row there, and the two wider devices that were tried cost more than they bought (design notes, Pass device and ladder layout).
 
@@ -129,7 +129,7 @@ To run the tests:
 make test
 ```
 
-`make all` builds the xschem netlists, draws each drawn cell in Magic (`build/layout/CELL`), writes their netlists for LVS and the core's for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml`, `pass.toml`, `ladder.toml`, `pgcomp.toml` and `analog.toml` check each drawn cell alone (DRC, LVS, extraction and its own rows), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted analog macro. `bash .ci/run` does all of this from a clean build, as CI does. The last whole run of `.ci/run` from a clean clone with an empty HOME on 8 cores, with at most six simulations at a time, took 2194 s (36.6 minutes) of wall time and 181.3 minutes of CPU (user 176.2 plus sys 5.0 minutes of `time bash .ci/run`). The run before it, with one simulation a core, took 1706 s and 189.2 minutes of CPU. Both are over the 180 minutes of CPU that CI allows, and the 30 minutes that the reference's plan asks for are met only by the faster run, so the time stays open in `signoff/pending` (design notes, The whole regulator's benches ran three to ten times longer). CI's own machine took 2999 s for the landing before the reference returned.
+`make all` builds the xschem netlists, draws each drawn cell in Magic (`build/layout/CELL`), writes their netlists for LVS and the core's for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml`, `pass.toml`, `ladder.toml`, `pgcomp.toml` and `analog.toml` check each drawn cell alone (DRC, LVS, extraction and its own rows), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted analog macro. `bash .ci/run` does all of this from a clean build, as CI does. The last whole run of `.ci/run` from a clean clone with an empty HOME on 8 cores, with at most six simulations at a time, took 2629 s (43.8 minutes) of wall time and 213.6 minutes of CPU (user 207.5 plus sys 6.1 minutes of `time bash .ci/run`). That is over the 180 minutes of CPU that CI allows, and over the 30 minutes of wall time that the reference's plan asks for, so the time stays open in `signoff/pending` (design notes, The whole regulator's benches ran three to ten times longer). In that run the two stress rows gave no value, because the stress bench did not yet read the core's low-threshold nfet; the bench now does, and reads 0.07 and 0.06 mV at tt as before. CI's own machine took 2999 s for the landing before the reference returned.
 
 These runs are kept outside CI, or repeat a part of it, and their results are in the design notes:
 
