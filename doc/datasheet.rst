@@ -147,7 +147,7 @@ controller logic                                           Icarus runs of the co
    * - ``gruldo_core``
      - 28,372
      - pass, no violation
-     - pass, 167 devices and 15 ports match
+     - pass, 172 devices and 15 ports match
      - ``signoff run signoff/core.toml``
    * - ``gruldo_pass``
      - 2,431
@@ -167,7 +167,7 @@ controller logic                                           Icarus runs of the co
    * - ``gruldo_analog``
      - 52,674
      - pass, no violation
-     - pass, 236 devices and 15 ports match
+     - pass, 241 devices and 15 ports match
      - ``signoff run signoff/analog.toml``
 
 .. list-table:: Corners
@@ -215,9 +215,9 @@ controller logic                                           Icarus runs of the co
    * - Output, mean and 3 sigma of fixed-seed mismatch, untrimmed, 50 uA and 5 mA (``output_error``)
      - 1.176 to 1.224
      - V
-     - 1.181 to 1.213
-     - 1.179 to 1.211
-     - 1.182 to 1.217
+     - 1.187 to 1.208
+     - 1.186 to 1.207
+     - 1.188 to 1.212
      - 
      - met
      - extracted analog macro, controller from its cell netlist
@@ -235,10 +235,10 @@ controller logic                                           Icarus runs of the co
    * - Undershoot, 50 uA to 5 mA load step with 100 ns edges (``undershoot``)
      - at most 150
      - mV
-     - 100.2
-     - 87.12
-     - 117.4
-     - 125.0
+     - 100.8
+     - 87.13
+     - 117.2
+     - 125.3
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
@@ -246,7 +246,7 @@ controller logic                                           Icarus runs of the co
      - at most 12
      - mV
      - 
-     - 1.331
+     - 1.333
      - 
      - 
      - met
@@ -275,7 +275,7 @@ controller logic                                           Icarus runs of the co
    * - Offset-mode reading less the amplifier offset in normal operation, magnitude (``offset_mode``)
      - at most 1
      - mV
-     - 0.1778
+     - 0.1812
      - 
      - 
      - 
@@ -307,7 +307,7 @@ controller logic                                           Icarus runs of the co
      - us
      - 11.69
      - 15.89
-     - 11.09
+     - 11.10
      - 11.29
      - met
      - extracted analog macro, controller from its cell netlist
@@ -315,10 +315,10 @@ controller logic                                           Icarus runs of the co
    * - Output within 24 mV of 1.200 V with power-good high, from the start of a 10 us supply ramp (``regulator_startup``)
      - at most 50
      - us
-     - 16.42
-     - 22.42
-     - 14.92
-     - 16.86
+     - 18.13
+     - 25.04
+     - 16.26
+     - 18.32
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
@@ -327,7 +327,7 @@ controller logic                                           Icarus runs of the co
      - %
      - 4.045
      - 4.317
-     - 3.229
+     - 3.233
      - 2.718
      - met
      - model
@@ -422,6 +422,36 @@ controller logic                                           Icarus runs of the co
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
+   * - Power good never high (above half of vin, with vin above 0.8 V) with vout below 1.00 V after the supply returns from 0 V, time (``cycle_pg_gated``)
+     - at most 0
+     - us
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Power-on reset asserted on the way back up: por_n below half of vin with vin at or above 1.2 V, longest stretch (``cycle_reset``)
+     - at least 1
+     - us
+     - 11.51
+     - 17.65
+     - 9.165
+     - 10.90
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
+   * - Output within 24 mV of 1.200 V with power good high, from the start of the supply's return (``cycle_ready``)
+     - at most 50
+     - us
+     - 19.80
+     - 26.63
+     - 16.25
+     - 19.44
+     - met
+     - extracted analog macro, controller from its cell netlist
+     - ``signoff run signoff/gruldo.toml``
    * - Power good low in offset mode, with vout near vref (``pg_offset_low``)
      - at least 1
      - 
@@ -436,9 +466,9 @@ controller logic                                           Icarus runs of the co
      - at most 150
      - mV
      - 89.54
-     - 86.12
+     - 86.05
      - 102.1
-     - 113.9
+     - 113.8
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
@@ -446,9 +476,9 @@ controller logic                                           Icarus runs of the co
      - at most 5
      - us
      - 0.6101
-     - 0.6615
+     - 0.6612
      - 0.4166
-     - 0.6033
+     - 0.6029
      - met
      - extracted analog macro, controller from its cell netlist
      - ``signoff run signoff/gruldo.toml``
@@ -475,7 +505,7 @@ controller logic                                           Icarus runs of the co
    * - Offset mode entered by key, atest less vout, within the 1 mV of the offset-mode reading, magnitude (``sequence_offset_atest``)
      - at most 1
      - mV
-     - 0.1085
+     - 0.1086
      - 
      - 
      - 
@@ -485,7 +515,7 @@ controller logic                                           Icarus runs of the co
    * - Loop-gain mode entered by key, g1 less atest, within the 1 mV of the offset-mode reading, magnitude (``sequence_loop_g1``)
      - at most 1
      - mV
-     - 0.0008611
+     - 0.0008724
      - 
      - 
      - 
@@ -565,9 +595,9 @@ controller logic                                           Icarus runs of the co
    * - Internal reference trimmed once at 27 C and 50 uA, vout at -20 C and 50 uA, mean and 3 sigma (``trimmed_cold_50u``)
      - 1.188 to 1.212
      - V
-     - 1.192 to 1.202
-     - 1.192 to 1.201
-     - 1.193 to 1.201
+     - 1.191 to 1.202
+     - 1.191 to 1.202
+     - 1.192 to 1.200
      - 
      - met
      - extracted analog macro, controller from its cell netlist
@@ -575,9 +605,9 @@ controller logic                                           Icarus runs of the co
    * - Internal reference trimmed once at 27 C and 50 uA, vout at -20 C and 5 mA, mean and 3 sigma (``trimmed_cold_5m``)
      - 1.188 to 1.212
      - V
-     - 1.191 to 1.201
-     - 1.191 to 1.200
-     - 1.192 to 1.200
+     - 1.190 to 1.201
+     - 1.190 to 1.201
+     - 1.191 to 1.199
      - 
      - met
      - extracted analog macro, controller from its cell netlist
@@ -585,9 +615,9 @@ controller logic                                           Icarus runs of the co
    * - Internal reference trimmed once at 27 C and 50 uA, vout at 100 C and 50 uA, mean and 3 sigma (``trimmed_hot_50u``)
      - 1.188 to 1.212
      - V
-     - 1.196 to 1.203
-     - 1.194 to 1.204
-     - 1.198 to 1.206
+     - 1.194 to 1.206
+     - 1.192 to 1.206
+     - 1.196 to 1.207
      - 
      - met
      - extracted analog macro, controller from its cell netlist
@@ -595,9 +625,9 @@ controller logic                                           Icarus runs of the co
    * - Internal reference trimmed once at 27 C and 50 uA, vout at 100 C and 5 mA, mean and 3 sigma (``trimmed_hot_5m``)
      - 1.188 to 1.212
      - V
-     - 1.193 to 1.201
-     - 1.192 to 1.203
-     - 1.193 to 1.201
+     - 1.191 to 1.203
+     - 1.190 to 1.204
+     - 1.191 to 1.202
      - 
      - met
      - extracted analog macro, controller from its cell netlist
@@ -605,9 +635,9 @@ controller logic                                           Icarus runs of the co
    * - Internal reference at the mid code, vout at 27 C and 50 uA, mean and 3 sigma, printed against the 24 mV window (``untrimmed_ref``, stretch)
      - 1.176 to 1.224
      - V
-     - 1.165 to 1.240
-     - 1.162 to 1.244
-     - 1.167 to 1.237
+     - 1.158 to 1.236
+     - 1.155 to 1.240
+     - 1.162 to 1.233
      - 
      - missed
      - extracted analog macro, controller from its cell netlist
@@ -685,7 +715,7 @@ controller logic                                           Icarus runs of the co
    * - vout before less after a trim command by key from the mid code to code 31, one step down (``trim_key_step``)
      - 1 to 5
      - mV
-     - 3.143
+     - 3.141
      - 
      - 
      - 
@@ -695,7 +725,7 @@ controller logic                                           Icarus runs of the co
    * - vout beyond the band between its levels before and after a trim command by key, every bit of the code flipping (``trim_key_glitch``)
      - at most 10
      - mV
-     - 1.975
+     - 1.976
      - 
      - 
      - 
@@ -727,7 +757,7 @@ controller logic                                           Icarus runs of the co
      - us
      - 11.67
      - 15.84
-     - 10.97
+     - 10.98
      - 
      - met
      - extracted gruldo_core alone
@@ -775,7 +805,7 @@ controller logic                                           Icarus runs of the co
    * - vout where pg falls, in every one of 30 mismatch samples (``pgcomp_fall_trip_mismatch``)
      - at most 1.026
      - V
-     - 1.019
+     - 1.017
      - 
      - 
      - 
@@ -785,7 +815,7 @@ controller logic                                           Icarus runs of the co
    * - vout where pg rises, in every one of 30 mismatch samples (``pgcomp_rise_trip_mismatch``)
      - 1 to 1.176
      - V
-     - 1.121 to 1.139
+     - 1.117 to 1.137
      - 
      - 
      - 
@@ -797,7 +827,7 @@ controller logic                                           Icarus runs of the co
      - us
      - 11.68
      - 15.85
-     - 11.09
+     - 11.10
      - 
      - met
      - extracted gruldo_analog alone
@@ -805,9 +835,9 @@ controller logic                                           Icarus runs of the co
    * - vout of the drawn analog macro within 24 mV of 1.200 V with power good high, from the start of a 10 us supply ramp from 0 V (``analog_startup``)
      - at most 50
      - us
-     - 16.41
-     - 22.38
-     - 14.93
+     - 18.11
+     - 24.99
+     - 16.26
      - 
      - met
      - extracted gruldo_analog alone
@@ -836,8 +866,8 @@ controller logic                                           Icarus runs of the co
      - stretch row, which gates nothing
    * - ``untrimmed_ref``
      - 1.176 to 1.224 V
-     - 1.167 V at ff_hot, 3sigma of 30 samples
-     - 1.244 V at ss_cold, 3sigma of 30 samples
+     - 1.233 V at ff_hot, 3sigma of 30 samples
+     - 1.155 V at ss_cold, 3sigma of 30 samples
      - missed
      - stretch row, which gates nothing
    * - ``pass_full_load``
