@@ -129,7 +129,7 @@ To run the tests:
 make test
 ```
 
-`make all` builds the xschem netlists, draws each drawn cell in Magic (`build/layout/CELL`), writes their netlists for LVS and the core's for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml`, `pass.toml`, `ladder.toml`, `pgcomp.toml` and `analog.toml` check each drawn cell alone (DRC, LVS, extraction and its own rows), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted analog macro. `bash .ci/run` does all of this from a clean build, as CI does. The last whole run of `.ci/run` from a clean clone with an empty HOME on 8 cores, with at most six simulations at a time, took 2544 s (42.4 minutes) of wall time and 214.9 minutes of CPU (user 208.4 plus sys 6.6 minutes of `time bash .ci/run`). That is over the 180 minutes of CPU that CI allows, and over the 30 minutes of wall time that the reference's plan asks for, so the time stays open in `signoff/pending` (design notes, The whole regulator's benches ran three to ten times longer). CI's own machine took 2999 s for the landing before the reference returned.
+`make all` builds the xschem netlists, draws each drawn cell in Magic (`build/layout/CELL`), writes their netlists for LVS and the core's for schematic runs, synthesises the controller with Yosys and converts it to transistor SPICE, and compiles the model with OpenVAF. `signoff run signoff/core.toml`, `pass.toml`, `ladder.toml`, `pgcomp.toml` and `analog.toml` check each drawn cell alone (DRC, LVS, extraction and its own rows), and `signoff run signoff/gruldo.toml` runs every bench of the whole regulator at every corner on the extracted analog macro. `bash .ci/run` does all of this from a clean build, as CI does. The last whole run of `.ci/run` from a clean clone with an empty HOME on 8 cores, with at most six simulations at a time, took 2756 s (45.9 minutes) of wall time and 223.5 minutes of CPU (user 216.6 plus sys 6.9 minutes of `time bash .ci/run`). The run before it, on the same circuits, took 2544 s and 214.9 minutes. That is over the 180 minutes of CPU that CI allows, and over the 30 minutes of wall time that the reference's plan asks for, so the time stays open in `signoff/pending` (design notes, The whole regulator's benches ran three to ten times longer). CI's own machine took 2999 s for the landing before the reference returned.
 
 These runs are kept outside CI, or repeat a part of it, and their results are in the design notes:
 
