@@ -200,7 +200,7 @@ proc mos_row {row x0 base body sd entries draw} {
     # Body bar along the ring bottoms, wells joined over the row
     if {$draw} {
         rect metal1 $x0 [expr {$base - 0.03}] $x [expr {$base + 0.2}]
-        if {[lindex [lindex $entries 0] 1] ne "n"} {
+        if {[lindex [lindex $entries 0] 1] ni {n nlvt}} {
             rect nwell [expr {$x0 - 0.18}] [expr {$base - 0.18}] [expr {$x + 0.18}] [expr {$top + 0.18}]
         }
         lappend bars [list $body $row [expr {$base + 0.085}] $x0 $x]
