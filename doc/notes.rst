@@ -891,3 +891,9 @@ Power good rose and the reset did not fire after a short power-down
    A 1 ms ramp back after 20 us off, run once at tt and ss_cold with the bench's deck edited by hand, still lifts ``pup`` to 0.69 and 0.85 V, because the clamp and the bleed barely conduct before the core runs. ``por_n`` stays low from 0.8 V of ``vin`` until the core has started, at 1.2 to 1.4 V of ``vin``, and ``pg`` is never high with ``vout`` under 1.00 V. On that ramp the reset ends as ``vin`` passes 1.2 V at tt and lasts 67 us above it at ss_cold.
 
    The bench takes steps of at most 1 us, so that the 2 ms off time stays short. At tt and ss_cold, with each off time, steps of at most 200 ns read the same 0 us of early ``pg``, resets within 0.08 us and restarts within 0.03 us. With 1 us steps the 20 us and 200 us runs take 98 to 124 s of CPU each and the 2 ms runs 172 to 176 s. With 200 ns steps, before the repair, the 12 runs took 50.9 CPU-minutes side by side on 8 cores.
+
+The first drawn por_n pull-down left a finger's gate open
+   A W=8 pull-down drawn as one device of two fingers (W=4, L=0.15 each, flag double in ``layout/gruldo_core.tcl``) failed the core's LVS with one gate net unmatched. The kit's generator places the gate contacts of such short fingers on alternate sides, so the strap on one side reached only one finger. It was then drawn as two single fingers sharing the ``por_n`` stripe, which passed, and the pull-down is now one lvt finger of W=4 (see the entry above).
+
+The stress bench refused the core's low-threshold nfet
+   In the first clean-clone CI run with the power-up pulse, the rows stress_shift_50u and stress_shift_5m gave no value: ``scripts/stress.py`` stopped on "device msubckt sky130_fd_pr__nfet_01v8_lvt is not handled" in the core's ``.ext``. Its list of MOSFET models now holds that device, and at tt the rows read 0.07 and 0.06 mV again (``signoff sim signoff/gruldo.toml stress --corner tt``).
